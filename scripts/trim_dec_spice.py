@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Write the Yosys gate netlist of trim_dec as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANT = {"1'b1": "VDD", "1'h1": "VDD", "1'b0": "VSS", "1'h0": "VSS"}
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+BIT = rf"(?:{IDENTIFIER}\s*(?:\[\d+\])?|1'[bh][01])"
+MODULE = re.compile(rf"module\s+({IDENTIFIER})\s*\((.*?)\);(.*?)endmodule", re.S)
+DECLARATION = re.compile(rf"\b(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?({IDENTIFIER})\s*;")
+ASSIGN = re.compile(rf"\bassign\s+({BIT})\s*=\s*({BIT})\s*;")
+INSTANCE = re.compile(rf"\b(sky130_fd_sc_hd__\w+)\s+({IDENTIFIER})\s*\((.*?)\)\s*;", re.S)
+CONNECTION = re.compile(rf"\.(\w+)\s*\(\s*({BIT})?\s*\)")
+
+
+def kit_pins(path):
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+def bit_name(text):
+    """TRIM[3] -> TRIM3, _05_ -> n05_; escaped names lose their backslash."""
+    text = re.sub(r"\s+", "", text)
+    if text in CONSTANT:
+        return CONSTANT[text]
+    match = re.fullmatch(r"\\?([^\[\]]+)(?:\[(\d+)\])?", text)
+    if not match:
+        raise ValueError(f"unexpected net {text!r}")
+    base, index = match.groups()
+    base = re.sub(r"[^\w]", "_", base)
+    if base.startswith("_"):
+        base = "n" + base.lstrip("_")
+    return base + (index or "")
+
+
+class Nets:
+    """Merges the nets that an assign joins, keeping ports and rails as the names."""
+
+    def __init__(self, fixed):
+        self.parent = {}
+        self.fixed = set(fixed)
+
+    def find(self, net):
+        while self.parent.get(net, net) != net:
+            net = self.parent[net]
+        return net
+
+    def join(self, left, right):
+        left, right = self.find(left), self.find(right)
+        if left == right:
+            return
+        if left in self.fixed and right in self.fixed:
+            sys.exit(f"assign joins {left} and {right}: two ports or rails need a cell between them")
+        if left in self.fixed:
+            self.parent[right] = left
+        else:
+            self.parent[left] = right
+
+
+def convert(verilog, kit, top):
+    modules = {name.lstrip("\\"): body for name, _, body in MODULE.findall(verilog)}
+    if top not in modules:
+        sys.exit(f"module {top} not found in the netlist")
+    body = modules[top]
+
+    # TRIM4..TRIM0 as the pins are numbered, SEL0..SEL31 as the taps are
+    inputs, outputs = [], []
+    for direction, msb, lsb, name in DECLARATION.findall(body):
+        name = name.lstrip("\\")
+        if msb == "":
+            bits = [name]
+        else:
+            high, low = int(msb), int(lsb)
+            indices = range(max(high, low), min(high, low) - 1, -1)
+            bits = [f"{name}{index}" for index in indices]
+        if direction == "input":
+            inputs += bits
+        elif direction == "output":
+            outputs += bits[::-1]
+        else:
+            sys.exit(f"inout {name} is not expected in a decoder")
+    ports = ["VDD", "VSS"] + inputs + outputs
+
+    nets = Nets(ports)
+    for left, right in ASSIGN.findall(body):
+        nets.join(bit_name(left), bit_name(right))
+
+    lines = []
+    cells = INSTANCE.findall(body)
+    if not cells:
+        sys.exit("no sky130_fd_sc_hd cell in the netlist")
+    for number, (cell, _, connections) in enumerate(cells):
+        if cell not in kit:
+            sys.exit(f"{cell} is not in the kit's SPICE")
+        pins = {pin: bit_name(net) for pin, net in CONNECTION.findall(connections) if net}
+        nodes = []
+        for pin in kit[cell]:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pin in pins:
+                nodes.append(nets.find(pins[pin]))
+            else:
+                sys.exit(f"{cell} instance {number}: pin {pin} is not connected")
+        lines.append(f"X{number} {' '.join(nodes)} {cell}")
+
+    used = {node for line in lines for node in line.split()[1:-1]}
+    missing = [port for port in ports[2:] if port not in used]
+    if missing:
+        sys.exit(f"ports reach no cell: {' '.join(missing)}")
+    return ports, lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="Yosys write_verilog output")
+    parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--top", default="trim_dec")
+    parser.add_argument("--kit-spice", help="default: $PDK_ROOT/" + KIT_SPICE)
+    arguments = parser.parse_args()
+
+    kit_spice = arguments.kit_spice or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPICE)
+    ports, lines = convert(Path(arguments.netlist).read_text(), kit_pins(kit_spice), arguments.top)
+
+    header = [
+        f"* {arguments.top}: generated by scripts/trim_dec_spice.py from {arguments.netlist}",
+        "* (Yosys, sky130_fd_sc_hd); do not edit, run make decoder",
+        "* the cells come from the kit's sky130_fd_sc_hd.spice",
+        "",
+        f".subckt {arguments.top} {' '.join(ports)}",
+    ]
+    text = "\n".join(header + lines + [".ends", ""])
+    Path(arguments.output).write_text(text)
+    print(f"{arguments.output}: {len(lines)} cells, {len(ports)} ports")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,4 @@
+* Stand-in 8 % high, outside the 5 % window at every code near the middle
+.param standin_error=0.08 standin_tc1=0 standin_tc2=0
+.param standin_w4=16 standin_w3=8 standin_w2=4 standin_w1=2 standin_w0=1
+.include standin_body.spice
