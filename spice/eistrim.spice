@@ -1,0 +1,45 @@
+* Eistrim: buffered, curvature-corrected bandgap reference (top level, hand-written SPICE).
+* VREF = 0.8 V (RNG = 0) or 1.0 V (RNG = 1); TRIM4..TRIM0 pick the 27 C code, TRIM4 the MSB.
+* The leaf cells are netlisted from xschem/ by the Makefile (build/xschem/<cell>.spice) and the
+* decoder from rtl/trim_dec.sv (build/trim_dec/trim_dec.spice); spice/eistrim_cells.spice
+* includes them for benches. This file holds the top alone.
+
+* The part as a user sees it: the follower's loop is closed at the cell (INN on VREF) and the
+* core loop (ea OUT on VTOP) inside. Benches that open a loop by Tian's method use eistrim_open.
+.subckt eistrim VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
+xcore VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF VTOP VTOP eistrim_open
+.ends eistrim
+
+* FB: the follower's inverting input; EAOUT: the error amplifier's output; VTOP: the core's top.
+* In eistrim, FB = VREF and EAOUT = VTOP.
+.subckt eistrim_open VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF FB EAOUT VTOP
+* one-hot select of the trim tap, sky130_fd_sc_hd cells from rtl/trim_dec.sv
+xdec VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
++ trim_dec
+* the selected A-side tap to the error amplifier's non-inverting input
+xmux VDD VSS
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
++ TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15
++ TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 INA
++ trim_mux
+* two matched branches under VTOP: R4A (trim string) over Q1, R4B (sense tap TB) over R1 over Q2
+xptat VTOP VSS
++ TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15
++ TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 TB A B
++ ptat_core
+* error amplifier: equal taps force equal branch currents; its output device sources VTOP
+xea INA TB EAOUT VDD VSS NB_EA ea
+* bias from VTOP for the error amplifier's tail and the follower
+xbias VDD VSS VTOP NB_EA NB_FOL bias
+* start-up: injects into VTOP until the bias copy shows the core conducting
+xstart VDD VSS NB_EA VTOP startup
+* range divider: the 0.8 V or the 1.0 V tap of VTOP
+xdiv VTOP VSS VDD RNG VSEL rng_div
+* low-pass filter against the error amplifier's noise and VTOP ripple
+xlpf VSEL VFILT VSS lpf
+* unity-gain buffer into the ADC reference load
+xfol VDD VSS VFILT FB VREF NB_FOL follower
+.ends eistrim_open
