@@ -1,0 +1,63 @@
+Eistrim error amplifier loop by Tian's method, broken between the ea output and VTOP
+* The loop is cut with a 0 V source (no DC change): EAOUT is the driving side, VTOP the core, bias,
+* start-up and divider it drives. Run 1 injects voltage, run 2 current into EAOUT;
+* T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(EAOUT)/v(VTOP), Ti = i_driver / i_load.
+.include ../spice/eistrim.spice
+.param rng=0
+
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+
+vrng rng_drive 0 dc {rng*vdd}
+rrng rng_drive rng 1k
+vtrim4 t4 0 dc 0
+vtrim3 t3 0 dc {vdd}
+vtrim2 t2 0 dc {vdd}
+vtrim1 t1 0 dc {vdd}
+vtrim0 t0 0 dc {vdd}
+rtrim4 t4 trim4 1k
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+
+cload vref 0 20p
+iload vref 0 dc 100u
+
+* the follower's loop closed (FB on VREF); the core loop cut between eaout and vtop
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref eaout vtop eistrim_open
+vinj vtop eaout dc 0 ac 1
+iinj 0 eaout dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vref_op = v(vref)
+let lvl_err = abs(vref_op / 0.8 - 1)
+set level_ok = 0
+if lvl_err < 0.05
+  set level_ok = 1
+end
+echo "operating point: VREF $&vref_op V"
+ac dec 20 1 100meg
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1 100meg
+let tv = -ac1.v(eaout) / ac1.v(vtop)
+let ti = (1 + ac2.i(vinj)) / (-ac2.i(vinj))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_db = db(t)
+let t_deg = 180 / pi * cph(t)
+meas ac m_ugf when t_db = 0 fall = 1
+meas ac m_phase find t_deg when t_db = 0 fall = 1
+meas ac m_dc find t_db at = 1
+let pm_deg = 180 + m_phase
+let ugf_khz = m_ugf / 1000
+if $level_ok = 1
+  print pm_deg
+  echo "loop gain at 1 Hz $&m_dc dB, crossover $&ugf_khz kHz"
+else
+  echo "error: VREF is off its level at the operating point; no figure"
+end
+.endc
+.end

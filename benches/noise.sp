@@ -1,0 +1,47 @@
+Eistrim output noise from 10 Hz to 100 kHz, whole circuit, trim code 15
+* .noise at VREF with the full load; the default solver (KLU breaks .noise).
+.include ../spice/eistrim.spice
+.csparam rng_v = {rng}
+
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+
+vrng rng_drive 0 dc {rng*vdd}
+rrng rng_drive rng 1k
+vtrim4 t4 0 dc 0
+vtrim3 t3 0 dc {vdd}
+vtrim2 t2 0 dc {vdd}
+vtrim1 t1 0 dc {vdd}
+vtrim0 t0 0 dc {vdd}
+rtrim4 t4 trim4 1k
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+
+cload vref 0 20p
+iload vref 0 dc 100u
+
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+
+.control
+set num_threads=1
+op
+let level = 0.8 + 0.2 * rng_v
+let vref_op = v(vref)
+let lvl_err = abs(vref_op / level - 1)
+set level_ok = 0
+if lvl_err < 0.05
+  set level_ok = 1
+end
+echo "operating point: VREF $&vref_op V"
+noise v(vref) vsupply dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+if $level_ok = 1
+  print vn_uvrms
+else
+  echo "error: VREF is off its level at the operating point; no figure"
+end
+.endc
+.end

@@ -1,0 +1,54 @@
+Eistrim supply rejection at 10 kHz, whole circuit, trim code 15
+* Ripple on the supply source (1 ohm), read at VREF and at the core's top VTOP (DR-1).
+.include ../spice/eistrim.spice
+.csparam rng_v = {rng}
+
+* supply through 1 ohm, the ripple on its source
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 1
+
+* static pins through 1 kohm: RNG, and code 15 (01111)
+vrng rng_drive 0 dc {rng*vdd}
+rrng rng_drive rng 1k
+vtrim4 t4 0 dc 0
+vtrim3 t3 0 dc {vdd}
+vtrim2 t2 0 dc {vdd}
+vtrim1 t1 0 dc {vdd}
+vtrim0 t0 0 dc {vdd}
+rtrim4 t4 trim4 1k
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+
+* ADC reference load: 20 pF and the full 100 uA
+cload vref 0 20p
+iload vref 0 dc 100u
+
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+
+.control
+set num_threads=1
+save vdd vref xdut.vtop
+op
+let level = 0.8 + 0.2 * rng_v
+let vref_op = v(vref)
+let lvl_err = abs(vref_op / level - 1)
+set level_ok = 0
+if lvl_err < 0.05
+  set level_ok = 1
+end
+echo "operating point: VREF $&vref_op V"
+ac dec 20 100 1meg
+meas ac m_vdd find vdb(vdd) at=10k
+meas ac m_vref find vdb(vref) at=10k
+meas ac m_vtop find vdb(xdut.vtop) at=10k
+let psrr_db = m_vdd - m_vref
+let vtop_psrr_db = m_vdd - m_vtop
+if $level_ok = 1
+  print psrr_db vtop_psrr_db
+else
+  echo "error: VREF is off its level at the operating point; no figure"
+end
+.endc
+.end
