@@ -7,8 +7,22 @@ CELLS := ptat_core ea startup bias trim_mux rng_div lpf follower
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD))/xschem-home
 
-.PHONY: all netlists symbols decoder clean
+.PHONY: all netlists symbols decoder typical test clean
 all: netlists decoder
+
+# every configuration in signoff/ (the locked limits are included by them, not run on their own)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 2
+TYPICAL := tc trim psrr noise loadreg iq ea_vos ea_stab fol_stab startup startup_hold
+
+# the main job: the typical characterisation of every bench, both RNG settings
+typical: all
+	signoff sim signoff/eistrim.toml $(TYPICAL) --corner tt -j $(JOBS) --out $(BUILD)/typical
+
+# the tests: the Python measurements, then sign-off whole on each configuration
+test: all
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 netlists: $(NETLISTS)
 

@@ -26,6 +26,9 @@ iload vref 0 dc 100u
 
 * the follower's loop closed (FB on VREF); the core loop cut between eaout and vtop
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref eaout vtop eistrim_open
+* start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
+* RNG = 1 was seen); the level check below still judges the point it reaches
+.nodeset v(vtop)=1.2 v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
 vinj vtop eaout dc 0 ac 1
 iinj 0 eaout dc 0 ac 0
 

@@ -24,6 +24,9 @@ cload vref 0 20p
 iload vref 0 dc 100u
 
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+* start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
+* RNG = 1 was seen); the level check below still judges the point it reaches
+.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={0.8+0.2*rng} v(xdut.xcore.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
 
 .control
 set num_threads=1

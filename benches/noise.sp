@@ -3,7 +3,8 @@ Eistrim output noise from 10 Hz to 100 kHz, whole circuit, trim code 15
 .include ../spice/eistrim.spice
 .csparam rng_v = {rng}
 
-vsupply supply 0 dc {vdd}
+* the noise analysis needs an AC value on its input source, or its operating point fails to converge
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 
 vrng rng_drive 0 dc {rng*vdd}
@@ -23,6 +24,9 @@ cload vref 0 20p
 iload vref 0 dc 100u
 
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+* start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
+* RNG = 1 was seen); the level check below still judges the point it reaches
+.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={0.8+0.2*rng} v(xdut.xcore.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
 
 .control
 set num_threads=1

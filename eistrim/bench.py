@@ -18,6 +18,10 @@ TOP = "spice/eistrim.spice"
 LEVELS = {0: 0.8, 1: 1.0}
 TRIM_TEMPERATURE = 27
 SWEEP = (-40, 125, 5)
+# The sweep starts where the operating point is found directly (next to the 27 C trim point) and
+# walks out to each end, so every point starts from its neighbour; from -40 C straight away Newton
+# fails and ngspice falls back to a transient operating point, which the session refuses.
+SWEEP_START = 25
 WINDOW_PCT = 5
 STEP_PCT = 0.25
 MIDDLE_CODE = 15.5
@@ -70,11 +74,14 @@ def write_deck(run, top):
     if not top.is_file():
         raise BenchError(f"no top-level netlist at {top}")
     trims = "\n".join(f"vtrim{bit} trim{bit}_drive 0 dc 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in reversed(range(BITS)))
+    level = LEVELS[run.rng]
+    holds_top = re.search(r"^\s*\.subckt\s+eistrim\s", run.netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+    top_include = "* the netlist holds the top" if holds_top else f'.include "{top}"'
     deck = f"""\
 * Eistrim whole circuit, trim search and temperature sweep ({run.corner or 'no corner'}, RNG {run.rng})
 .include "{run.header}"
 .include "{run.netlist}"
-.include "{top}"
+{top_include}
 
 * supply through 1 ohm
 vsupply supply 0 dc {run.vdd!r}
@@ -90,6 +97,8 @@ cload vref 0 20p
 iload vref 0 dc {run.iload}
 
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+* start Newton near the working point; every point is still checked against its level
+.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={level!r} v(xdut.xcore.vfilt)={level!r} v(vref)={level!r}
 .end
 """
     path = run.folder / "tb.spice"
@@ -116,6 +125,19 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def sweep_from_middle(session, node, sweep=SWEEP, middle=SWEEP_START):
+    """One node over the whole sweep, as two DC sweeps from `middle` out to each end."""
+    low, high, step = sweep
+    cold_t, cold = session.temperature_sweep(middle, low, -step, [node])
+    hot_t, hot = session.temperature_sweep(middle, high, step, [node])
+    temperatures = list(reversed(cold_t)) + list(hot_t[1:])
+    values = list(reversed(cold[node])) + list(hot[node][1:])
+    expected = [low + index * step for index in range(round((high - low) / step) + 1)]
+    if len(temperatures) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(temperatures, expected)):
+        raise BenchError(f"the two sweeps from {middle} C do not join into {low} to {high} C in steps of {step} C")
+    return temperatures, values
+
+
 def tc(run, top):
     nominal = LEVELS[run.rng]
     deck = write_deck(run, top)
@@ -131,8 +153,7 @@ def tc(run, top):
         write_csv(run.folder / "tc_search.csv", ["code", "vref_v"], sorted(found.measured.items()))
 
         set_code(session, found.code, run.vdd)
-        temperatures, values = session.temperature_sweep(*SWEEP, ["vref"])
-    vref = values["vref"]
+        temperatures, vref = sweep_from_middle(session, "vref")
     write_csv(run.folder / "tc_sweep.csv", ["temp_c", "vref_v"], zip(temperatures, vref))
 
     wrong = [f"{temperature:g} C ({volts:.5g} V)" for temperature, volts in zip(temperatures, vref)

@@ -1,0 +1,55 @@
+# Design failures
+
+Each failure met while building the circuit, with its cause and fix. Figures name the run that made
+them; "dev deck" means a short ngspice deck of one block at one corner, not committed.
+
+## Error amplifier: 7 degrees of phase margin in the whole circuit
+- Seen: `signoff sim signoff/eistrim.toml ea_stab --corner tt`: crossover 284 kHz, phase margin
+  7.1 deg, loop gain 38.6 dB at 1 Hz.
+- Cause: the lvt mirror of the first stage, 50/20 um for offset, carries ~11 pF of gate at ~2 uA; its
+  pole sat near 300 kHz, with the crossover. Splitting the loop into its parts (core, first stage,
+  second stage) showed the first stage losing 90 deg more than its dominant pole by 400 kHz.
+- Fix, first try: mirror 35/14 um (490 um2) and the gate capacitor from N1 to VDD raised from
+  4 x 20/20 to 4 x 45/20 um: 64 deg at 137 kHz, but the offset sigma rose from 0.32 to 0.364 mV
+  (`ea_vos`, 30 samples, tt) against a 0.4 mV limit.
+- Fix kept: mirror 42/17 um (714 um2) and 4 x 60/20 um (~39 pF) from N1 to VDD: 64.4 deg at
+  103 kHz (dev run of the ea_stab deck, tt). Cost: VTOP's rejection at 10 kHz fell from 53.9 to
+  46.8 dB (dev run of the psrr deck, tt, RNG = 0), under the plan's 52 dB for VTOP; at VREF
+  46.5 dB against the 40 dB limit.
+
+## Follower: supply rejection of 45 dB with the first Miller capacitor
+- Seen: dev deck of the follower alone (tt, 0.8 V in, 20 pF): 45.3 dB at 10 kHz with 4 pF of
+  Miller capacitance and a 4 uA tail; crossover 1.7 MHz.
+- Cause: with the Miller capacitor from the first stage's output to OUT, N1 must follow VDD for
+  M6 to hold its current, so the first stage must drive the capacitor's current; the rejection
+  at 10 kHz is then about the loop gain there, GBW / 10 kHz.
+- Fix: tail 6 uA and ~3.1 pF (39 x 39 um MIM), crossover ~2.7 MHz: 49.1 dB in the same deck,
+  phase margin 68 deg at no load.
+
+## Follower: 0.9 mV of load regulation
+- Seen: same dev deck: VREF moved 0.91 mV from 0 to 100 uA.
+- Cause: M6 (80/1 um) moved its VSG by ~110 mV over the step, and the first stage (pair L = 4 um)
+  had only ~120 of gain to absorb it.
+- Fix: M6 as 4 x 50/1 um, near weak inversion (VSG moves less), and the pair at L = 8 um:
+  0.50 mV in the dev deck, 0.571 mV in `signoff sim ... loadreg --corner tt --at rng=0`.
+
+## Whole circuit: false operating point with a 100 uA load
+- Seen: `psrr` at tt: "Dynamic gmin stepping failed ... source stepping failed", then the
+  transient op stopped at VREF 0.24 V, VTOP 1.02 V; the deck's level check refused the figure.
+- Cause: Newton from zero does not find the bandgap's working point with the follower sourcing
+  100 uA; the transient op ends with the 1 Mohm / 40 pF filter still charging.
+- Fix: itl1 = itl6 = 2000 in the configuration's options (enough at RNG = 0) and a `.nodeset` of
+  VTOP, the divider, the filter and VREF near the working point in every operating-point deck and
+  in the trim-search deck (needed at RNG = 1). The level check stays in every deck.
+
+## Noise bench: "Too many iterations without convergence"
+- Seen: `noise` at tt: the `.noise` analysis aborted after the operating point had converged.
+- Cause: the noise analysis's input source, `vsupply`, had no AC value.
+- Fix: `ac 1` on `vsupply` in `benches/noise.sp`.
+
+## Dev loop bench read the loop gain of an earlier run
+- Seen: a dev deck that swept the follower's load in a loop gave the same DC gain to five digits at
+  0 and 100 uA.
+- Cause: it read the voltage-injection result as `ac1.tv`, the first pass's plot, in every pass.
+- Fix: keep the plot's name (`set p1 = $curplot`) and read `{$p1}.tv`. The committed loop benches
+  make one pass a run, so `ac1` is their own plot.
