@@ -18,10 +18,9 @@ TOP = "spice/eistrim.spice"
 LEVELS = {0: 0.8, 1: 1.0}
 TRIM_TEMPERATURE = 27
 SWEEP = (-40, 125, 5)
-# The sweep starts where the operating point is found directly (next to the 27 C trim point) and
-# walks out to each end, so every point starts from its neighbour; from -40 C straight away Newton
-# fails and ngspice falls back to a transient operating point, which the session refuses.
-SWEEP_START = 25
+# The sweep is one operating point a temperature, each solved afresh with the deck's nodesets. A
+# DC sweep of temp re-initialises the junctions at every point without them, fails to converge from
+# 20 C on, and ngspice's transient fallback then lands at false points (VREF 0.24 V seen).
 WINDOW_PCT = 5
 STEP_PCT = 0.25
 MIDDLE_CODE = 15.5
@@ -125,16 +124,14 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def sweep_from_middle(session, node, sweep=SWEEP, middle=SWEEP_START):
-    """One node over the whole sweep, as two DC sweeps from `middle` out to each end."""
+def sweep_by_points(session, node, sweep=SWEEP):
+    """One node over the sweep, as one operating point a temperature, coldest first."""
     low, high, step = sweep
-    cold_t, cold = session.temperature_sweep(middle, low, -step, [node])
-    hot_t, hot = session.temperature_sweep(middle, high, step, [node])
-    temperatures = list(reversed(cold_t)) + list(hot_t[1:])
-    values = list(reversed(cold[node])) + list(hot[node][1:])
-    expected = [low + index * step for index in range(round((high - low) / step) + 1)]
-    if len(temperatures) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(temperatures, expected)):
-        raise BenchError(f"the two sweeps from {middle} C do not join into {low} to {high} C in steps of {step} C")
+    count = round((high - low) / step) + 1
+    if count < 2 or abs(low + (count - 1) * step - high) > 1e-9:
+        raise BenchError(f"a sweep from {low} to {high} C in steps of {step} C does not end on {high} C")
+    temperatures = [low + index * step for index in range(count)]
+    values = [session.operating_point(temperature, [node])[node] for temperature in temperatures]
     return temperatures, values
 
 
@@ -153,7 +150,7 @@ def tc(run, top):
         write_csv(run.folder / "tc_search.csv", ["code", "vref_v"], sorted(found.measured.items()))
 
         set_code(session, found.code, run.vdd)
-        temperatures, vref = sweep_from_middle(session, "vref")
+        temperatures, vref = sweep_by_points(session, "vref")
     write_csv(run.folder / "tc_sweep.csv", ["temp_c", "vref_v"], zip(temperatures, vref))
 
     wrong = [f"{temperature:g} C ({volts:.5g} V)" for temperature, volts in zip(temperatures, vref)

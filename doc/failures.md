@@ -33,14 +33,19 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 - Fix: M6 as 4 x 50/1 um, near weak inversion (VSG moves less), and the pair at L = 8 um:
   0.50 mV in the dev deck, 0.571 mV in `signoff sim ... loadreg --corner tt --at rng=0`.
 
-## Whole circuit: false operating point with a 100 uA load
+## Whole circuit: false operating points
 - Seen: `psrr` at tt: "Dynamic gmin stepping failed ... source stepping failed", then the
   transient op stopped at VREF 0.24 V, VTOP 1.02 V; the deck's level check refused the figure.
-- Cause: Newton from zero does not find the bandgap's working point with the follower sourcing
-  100 uA; the transient op ends with the 1 Mohm / 40 pF filter still charging.
-- Fix: itl1 = itl6 = 2000 in the configuration's options (enough at RNG = 0) and a `.nodeset` of
-  VTOP, the divider, the filter and VREF near the working point in every operating-point deck and
-  in the trim-search deck (needed at RNG = 1). The level check stays in every deck.
+  Then in `tc` at tt: a DC sweep of temp from -40 C failed at its first point, one from 25 C down
+  failed at 20 C (VREF 0.244 V), and one operating point a temperature still failed at 20 C; the
+  bench's session refuses any point found through ngspice's transient fallback.
+- Cause: Newton from scratch does not reliably find the bandgap's working point with gmin at
+  1e-15 S: gmin and source stepping both fail, so whether a point converges depends on the
+  temperature. A DC sweep of temp starts each point from scratch too.
+- Fix: gmin 1e-12 S in the configuration's options (VREF moves by 0.6 uV at -40 C; all 34
+  temperatures then converge directly in a dev run of the tc deck at tt), itl1 = itl6 = 2000, a
+  `.nodeset` of VTOP, the divider, the filter and VREF in every operating-point deck and in the
+  trim-search deck, and the tc sweep as one operating point a temperature. The level checks stay.
 
 ## Noise bench: "Too many iterations without convergence"
 - Seen: `noise` at tt: the `.noise` analysis aborted after the operating point had converged.
