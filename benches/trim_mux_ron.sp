@@ -108,6 +108,8 @@ let leak31_uv = (v(out) - v(ta31)) * 1e6
 let sel_on = v(sel31)
 print sel_on
 print leak31_uv
+* each op makes a new plot: keep this one's name for the comparison below
+set p31 = $curplot
 
 alterparam b4=0
 alterparam b3=0
@@ -122,8 +124,9 @@ print sel_on
 print leak0_uv
 
 let leak_uv = abs(leak0_uv)
-if abs(leak31_uv) > leak_uv
-  let leak_uv = abs(leak31_uv)
+let leak_top = abs({$p31}.leak31_uv)
+if leak_top > leak_uv
+  let leak_uv = leak_top
 end
 print leak_uv
 .endc

@@ -16,17 +16,17 @@ C {devices/iopin.sym} -140 -360 0 0 {name=p3 lab=INP}
 C {devices/iopin.sym} -140 -340 0 0 {name=p4 lab=INN}
 C {devices/iopin.sym} -140 -320 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -140 -300 0 0 {name=p6 lab=NB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M4 L=4 W=19.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M4 L=6 W=28.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=N2}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=N1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=4 W=19.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=6 W=28.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=N2}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=N2}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=VDD}
-T {mirror, 3 uA each: W/L 4.8 sets VSG(N2) = VSG(M6) at 62 uA (no systematic offset); L = 4 for rds and offset (77 um2), its pole with ~1.2 pF of gate stays near 8 MHz; lvt leaves the pair 0.3 V of VDS at ss, -40 C, 1.7 V, 1.0 V in} 450 -250 0 0 0.2 0.2 {}
+T {mirror, 3 uA each, W/L 4.8: L = 6 for rds, so the first stage's gain holds the load step at fast, 125 C (L = 4 gave 1.3 mV); 173 um2 for offset, its pole with ~1.8 pF of gate stays well above the crossover; lvt leaves the pair 0.3 V of VDS at ss, -40 C, 1.7 V, 1.0 V in} 450 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=8 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=INP}
@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=N1}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDD}
-T {output, 4 x 50/1: 62 uA quiescent, 162 uA at full load; the width keeps it near weak inversion, so VSG moves only ~0.1 V over the load step and gm ~ 0.9 mS puts the output pole with 20 pF above 7 MHz; L = 1 for rds} 850 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M7 L=4 W=62 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output, 4 x 50/1: 100 uA quiescent, 200 uA at full load; the width keeps it near weak inversion, so VSG moves little over the load step, and gm above 1 mS puts the output pole with 20 pF near 8 MHz; L = 1 for rds} 850 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M7 L=4 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l33 lab=OUT}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=NB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l36 lab=VSS}
-T {class-A sink, 31 bias units (62 uA): sets M6's current at no load; VDS 0.8 V or more at OUT} 850 -20 0 0 0.2 0.2 {}
+T {class-A sink, 50 bias units (100 uA): sets M6's current at no load; a full load only doubles it, so VSG(M6) moves less (62 uA gave 1.33 mV of load step at fast); VDS 0.8 V or more at OUT} 850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CC model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l37 lab=N1}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l38 lab=NZ}

@@ -33,6 +33,17 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 - Fix: M6 as 4 x 50/1 um, near weak inversion (VSG moves less), and the pair at L = 8 um:
   0.50 mV in the dev deck, 0.571 mV in `signoff sim ... loadreg --corner tt --at rng=0`.
 
+## Follower: 1.33 mV of load regulation at the fast corner
+- Seen: the first whole `signoff run signoff/eistrim.toml`: `loadreg` 1.330 mV (RNG = 0) and
+  1.302 mV (RNG = 1) at fast (ff, 1.98 V, 125 C) against 1 mV; 0.57 mV at tt, 0.51 mV at slow.
+- Cause: a dev deck of the follower alone at fast showed its offset moving from +1.34 to -0.08 mV
+  over the step: at 125 C the mirror (L = 4 um) leaves the first stage little gain, and M6's
+  current rose 2.6 times (62 to 162 uA). A longer pair (L = 16 um) made it worse (1.59 mV), so
+  the mirror's rds, not the pair's, sets the gain.
+- Fix: sink 100 uA (50 bias units), so a full load only doubles M6's current, and the mirror at
+  28.8/6 um: 0.66 mV at fast, 0.35 mV at tt, 0.29 mV at slow in the dev deck, phase margin 68 to
+  79 deg, rejection 47 to 51 dB. Cost: 38 uA more supply current.
+
 ## Whole circuit: false operating points
 - Seen: `psrr` at tt: "Dynamic gmin stepping failed ... source stepping failed", then the
   transient op stopped at VREF 0.24 V, VTOP 1.02 V; the deck's level check refused the figure.
