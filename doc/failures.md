@@ -42,7 +42,10 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   the mirror's rds, not the pair's, sets the gain.
 - Fix: sink 100 uA (50 bias units), so a full load only doubles M6's current, and the mirror at
   28.8/6 um: 0.66 mV at fast, 0.35 mV at tt, 0.29 mV at slow in the dev deck, phase margin 68 to
-  79 deg, rejection 47 to 51 dB. Cost: 38 uA more supply current.
+  79 deg, rejection 47 to 51 dB. In the whole circuit: 0.650 and 0.643 mV at fast, 0.400 mV at
+  tt (`signoff sim ... loadreg`). Cost: the follower draws ~106 uA, over the plan's 80 uA for it;
+  the whole part draws 126.6 uA at tt (`iq`, RNG = 0), under the 150 uA target and the 250 uA
+  limit.
 
 ## Whole circuit: false operating points
 - Seen: `psrr` at tt: "Dynamic gmin stepping failed ... source stepping failed", then the
