@@ -13,7 +13,7 @@ all: netlists decoder
 # every configuration in signoff/ (the locked limits are included by them, not run on their own)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
-TYPICAL := tc trim psrr noise loadreg iq ea_vos ea_stab fol_stab startup startup_hold
+TYPICAL := tc trim psrr noise loadreg iq ea_vos ea_stab fol_stab startup startup_hold trim_mux_ron
 
 # the main job: the typical characterisation of every bench, both RNG settings
 typical: all

@@ -24,25 +24,28 @@ built yet stands on ``signoff/pending``.
      - likely misses ``psrr``
      - The error amplifier's compensation is gate capacitance from N1 to VDD (N1 follows VDD);
        follower rejection 48 dB or more; a 1 Mohm, 40 pF filter at the follower's input.
-     - ``psrr`` at every corner and both RNG, printing VTOP's rejection beside VREF's. Now, tt:
-       see the README's table. VTOP's rejection is under the plan's 52 dB since the error
-       amplifier was slowed for phase margin (``doc/failures.md``).
+     - ``psrr`` at every corner and both RNG, printing VTOP's rejection beside VREF's. Now: VREF
+       46.6 / 46.4 dB at tt (RNG 0 / 1), 45.9 dB worst (slow, RNG 1); VTOP 45.6 to 47.3 dB, under
+       the plan's 52 dB since the error amplifier was slowed for phase margin
+       (``doc/failures.md``). Figures here and below from the whole ``signoff run`` of ``.ci/run``,
+       schematic, unless a run is named.
    * - DR-2
      - After trim the divider taps set the TC: taps placed from the wrong VTOP leave 59 to
        63 ppm/C.
      - misses ``tc``
      - Taps at 0.8 / V_t and 1.0 / V_t of a 72-unit string (units 48 and 60 from VSS, VTOP
        1.200 V), mid code on V_t.
-     - ``tc`` at every corner. Now, tt: 24.2 ppm/C at RNG = 0 and 24.1 at RNG = 1, code 15
-       (``signoff sim signoff/eistrim.toml tc --corner tt --samples 0``).
+     - ``tc`` at every corner. Now: 24.2 and 24.1 ppm/C at tt (code 15), 20.2 at fast, 29.2
+       at slow (code 11), against 30.
    * - DR-3
      - The resistor-ratio correction cancels only about half the pnp's curvature; a 12 ppm/C
        budget was wrong.
      - budget wrong; stretch at risk
      - f = 0.5 of R4 in res_generic_po, budget 16 to 18 ppm/C of curvature; the arithmetic is
        beside R4 in ``xschem/ptat_core.sch``.
-     - ``tc`` and ``tc_stretch``. Now: the stretch (12 ppm/C) is missed at tt (24.2 ppm/C) and
-       stays pending.
+     - ``tc`` and ``tc_stretch``. Now: the stretch (12 ppm/C) is missed, 24.2 ppm/C at tt and
+       29.2 at slow; a stretch row gates nothing, so it is noted in ``signoff/pending`` without a
+       row of its own.
    * - DR-4
      - The kit's process Monte Carlo does not move the poly sheets in ngspice, so it cannot bound
        the generic-poly share f.
@@ -57,41 +60,43 @@ built yet stands on ``signoff/pending``.
      - Bias from VTOP through res_high_po into an NMOS diode; an injector into VTOP below the
        smallest core current, released by a copy of the bias current.
      - ``startup`` at every corner and both RNG, from a 10 us ramp and from an all-zero state,
-       printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now, tt,
-       RNG = 0: settles in 274 us (ramp) and 267 us (all-zero), injector under 1 pA at the end
-       (``signoff sim ... startup --corner tt --at rng=0``).
+       printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now:
+       settles in 276 us (ramp) and 268 us (all-zero) at tt, RNG 0, 309 us worst (slow, RNG 1);
+       the injector ends at 22.5 pA worst (fast, RNG 1).
    * - DR-6
      - Trim and range switches below threshold at 1.7 V, slow, -40 C: 0.1 to 1 Mohm, whose noise
        reaches VREF times the offset gain.
      - blocks ``noise`` at slow
      - lvt switches; the range divider's select as lvt transmission gates on a high-resistance
        string.
-     - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm) and ``noise`` at slow.
+     - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm) and ``noise`` at slow. Now:
+       9.6 kohm at slow, 3.5 at tt; noise at slow 53.7 / 66.2 uVrms (RNG 0 / 1).
    * - DR-7
      - pfet_01v8 mirrors leave no headroom at 1.7 V, slow, -40 C: the follower's pair in triode at
        RNG = 1.
      - blocks slow rows at RNG = 1
      - pfet_01v8_lvt mirrors and output devices in both amplifiers.
-     - ``fol_stab``, ``loadreg`` and ``psrr`` at slow and RNG = 1.
+     - ``fol_stab``, ``loadreg`` and ``psrr`` at slow and RNG = 1. Now, slow, RNG 1: phase
+       margin 75.0 / 80.8 deg (0 / 100 uA), load regulation 0.370 mV, rejection 45.9 dB.
    * - DR-8
      - Equal trim units give unequal steps (0.214 to 0.296 %) and a short reach.
      - blocks the trim rows
      - A graded string typed out by ``scripts/ptat_core.py`` from the core's equations.
-     - ``trim`` (all 32 codes at 27 C). Now, tt, RNG = 0: steps 0.2438 to 0.2442 %, reach
-       -3.78 % and +3.78 % (``signoff sim ... trim --corner tt --at rng=0``).
+     - ``trim`` (all 32 codes at 27 C). Now: steps 0.2437 to 0.2547 % over all corners, reach
+       -3.78 % and +3.78 % at worst (tt).
    * - DR-9
      - The offset budget is spent to the limit; a 30-sample sigma can read above 0.4 mV.
      - likely misses ``ea_offset_sigma``
      - Pair 900 um2 in weak inversion; the mirror was to be ~1000 um2, but at that size its pole
        left 7 deg of phase margin, so it is 714 um2 (``doc/failures.md``).
-     - ``ea_offset_sigma`` (30 samples, tt). Now: 0.337 mV (``signoff sim ... ea_vos --corner
-       tt``), above the plan's 0.32 mV design target, under the 0.4 mV limit.
+     - ``ea_offset_sigma`` (30 samples, tt). Now: 0.337 mV, above the plan's 0.32 mV design
+       target, under the 0.4 mV limit.
    * - DR-10
      - The follower's offset becomes slope after trim, with no budget.
      - minor
      - Follower pair 320 um2 each (offset sigma under 0.5 mV by hand).
-     - ``tc_mismatch`` (30 samples, both RNG). Not built yet: the follower's offset printed by a
-       bench of its own.
+     - ``tc_mismatch`` (30 samples, both RNG): 43.8 ppm/C worst against 80. Not built yet: the
+       follower's offset printed by a bench of its own (``signoff/pending``).
    * - R2-1
      - The start-up injector has no minimum: at slow, -40 C, 1.7 V a weak injector holds VTOP
        where the taps differ by less than 0.1 mV, and an error-amplifier offset of the wrong sign
@@ -100,5 +105,8 @@ built yet stands on ``signoff/pending``.
      - The injector is sized so that, with the error amplifier's output device off, it alone
        lifts VTOP until the taps differ by well over the offset in the start-up direction.
      - ``startup_hold`` (row ``startup_hold_margin``, at least 5 mV, every corner): the error
-       amplifier's output tied off, the held tap difference printed. Now, tt: 28.5 mV, VTOP held
-       near 0.79 V with the injector at ~5 uA (``signoff sim ... startup_hold --corner tt``).
+       amplifier's output tied off, the held tap difference printed; and
+       ``startup_hold_margin_mismatch`` over 30 samples at tt. Now: 28.5 mV at tt (VTOP held near
+       0.79 V, injector ~5 uA, in ``signoff sim ... startup_hold --corner tt``), 20.9 mV at slow,
+       27.8 mV least over the samples; the injector's current is set by a 110 kohm res_high_po
+       head (7 uA at VTOP = 1 V, slow, 1.7 V), not by a PMOS limit alone.
