@@ -33,10 +33,11 @@ built yet stands on ``signoff/pending``.
      - After trim the divider taps set the TC: taps placed from the wrong VTOP leave 59 to
        63 ppm/C.
      - misses ``tc``
-     - Taps at 0.8 / V_t and 1.0 / V_t of a 72-unit string (units 48 and 60 from VSS, VTOP
-       1.200 V), mid code on V_t.
-     - ``tc`` at every corner. Now: 24.2 and 24.1 ppm/C at tt (code 15), 20.2 at fast, 29.2
-       at slow (code 11), against 30.
+     - V_t = 1.2043 V, from the linear residue of the tc bench's sweep at tt; taps at 184/277
+       and 230/277 of 277 equal units (within 0.01 % of 0.8 / V_t and 1.0 / V_t); R4 95.0 kohm
+       puts the middle of the trim on V_t. Written beside the divider in its generator.
+     - ``tc`` at every corner. The first taps (2/3 and 5/6, VTOP 1.1997 V) gave 24.2 ppm/C at tt
+       and 29.2 at slow (``doc/failures.md``). Now: see the README's table.
    * - DR-3
      - The resistor-ratio correction cancels only about half the pnp's curvature; a 12 ppm/C
        budget was wrong.

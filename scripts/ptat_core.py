@@ -15,7 +15,10 @@ RATIO = 8
 STEP = 0.0025
 CODES = 32
 F_GENERIC = 0.5
-R4_TOTAL = 94.4e3
+# R4 puts the middle of the trim (between codes 15 and 16) on the zero-slope VTOP, V_t = 1.2043 V
+# (scripts/rng_div.py): at 94.4 kohm the whole circuit's middle sat at 1.2012 V in the tc bench at
+# tt; the PTAT drop R4 I (0.472 V) rises by 3.1 mV at 95.0 kohm, and the branch current stays set by R1.
+R4_TOTAL = 95.0e3
 K_TAP = 0.10
 
 # sheets of the kit at 27 C (high_po body referred to its 30 C tnom)

@@ -1,24 +1,45 @@
 #!/usr/bin/env python3
-"""Type out xschem/rng_div.sch: the range divider, 72 equal res_high_po units from VTOP to VSS.
+"""Type out xschem/rng_div.sch: the range divider, 277 equal res_high_po units from VTOP to VSS.
 
-Taps from VSS: unit 48 gives 48/72 = 2/3 of VTOP (0.8 V at V_t = 1.2 V), unit 60 gives 60/72 = 5/6
-(1.0 V). One lvt transmission gate a tap, RNG high selects the 1.0 V tap. OUT feeds the low-pass
-filter and then a gate, so the gates carry no DC current. Run: python3 scripts/rng_div.py
+The trim forces VREF to 0.8 or 1.0 V, so the taps set VTOP after trim, and with it the slope: they
+must sit at 0.8 / V_t and 1.0 / V_t, V_t being the VTOP of zero slope (design review DR-2).
+V_t = 1.2043 V: the whole circuit's tc bench at tt with taps at exactly 2/3 and 5/6 (VTOP 1.1997 V
+after trim) left a slope of -10.3 uV/C at VREF, -15.4 uV/C at VTOP; one trim step (3.0 mV of
+VTOP, all PTAT) adds 3.0 mV / 300 K = 10 uV/C at VTOP, so the slope vanishes 4.6 mV higher. Taps from VSS: unit 184
+gives 184/277 (0.79997 V at V_t) and unit 230 gives 230/277 (0.99996 V), both within 0.01 % of
+0.8 / V_t and 1.0 / V_t (the shortest equal-unit string within 0.05 %, 247 units, sits at -0.047 %).
+One lvt transmission gate a tap, RNG high selects the 1.0 V tap. OUT feeds the low-pass filter and
+then a gate, so the gates carry no DC current. Run: python3 scripts/rng_div.py
 """
 
 import itertools
 from pathlib import Path
 
-UNITS = 72
-TAP_LOW = 48   # RNG = 0: 0.8 V
-TAP_HIGH = 60  # RNG = 1: 1.0 V
+V_T = 1.2043   # VTOP of zero slope at tt, from the tc bench (see above)
+UNITS = 277
+TAP_LOW = 184  # RNG = 0: 0.8 V
+TAP_HIGH = 230 # RNG = 1: 1.0 V
 UNIT_W = 1.0
-UNIT_L = 17.0
+UNIT_L = 3.55
 OUTPUT = Path(__file__).resolve().parent.parent / "xschem" / "rng_div.sch"
 
 # unit resistance at 27 C, kit res_high_po: head 346 ohm um/(w + 0.16), body 325 ohm/sq
 UNIT_OHMS = 345.8 / (UNIT_W + 0.156) + 325.0 * (UNIT_L + 0.247) / UNIT_W
 STRING_OHMS = UNITS * UNIT_OHMS
+UNIT_SIGMA = 2.06 / (UNIT_W * UNIT_L) ** 0.5  # % a unit, from the kit's res_high_po matching
+
+
+def ratio_sigma(tap):
+    """Sigma of tap/UNITS in %, from independent unit errors."""
+    return UNIT_SIGMA * (tap * (UNITS - tap)) ** 0.5 / UNITS ** 1.5
+
+
+def thevenin(tap):
+    return tap * (UNITS - tap) / UNITS * UNIT_OHMS
+
+
+for _tap, _level in ((TAP_LOW, 0.8), (TAP_HIGH, 1.0)):
+    assert abs(_tap / UNITS * V_T / _level - 1) < 5e-4, "tap off 0.05 % from level / V_t"
 
 JUNCTIONS = (
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
@@ -32,10 +53,10 @@ NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 
 # device: symbol, W, L, (D, G, S, B), reason
 DEVICES = [
-    ("MNL", "nfet_01v8_lvt", 1, 0.5, ("D48", "RNGB", "OUT", "VSS"), "lvt: VGS 0.9 V at 0.8 V tap, 1.7 V; Ron ~10 kohm"),
-    ("MPL", "pfet_01v8_lvt", 1, 0.5, ("D48", "RNG", "OUT", "VDD"), "lvt, helps at warm corners"),
-    ("MNH", "nfet_01v8_lvt", 1, 0.5, ("D60", "RNG", "OUT", "VSS"), "lvt: VGS 0.7 V at 1.0 V tap, 1.7 V"),
-    ("MPH", "pfet_01v8_lvt", 1, 0.5, ("D60", "RNGB", "OUT", "VDD"), "lvt: VSG 1.0 V at 1.0 V tap"),
+    ("MNL", "nfet_01v8_lvt", 1, 0.5, ("D184", "RNGB", "OUT", "VSS"), "lvt: VGS 0.9 V at 0.8 V tap, 1.7 V; Ron ~10 kohm"),
+    ("MPL", "pfet_01v8_lvt", 1, 0.5, ("D184", "RNG", "OUT", "VDD"), "lvt, helps at warm corners"),
+    ("MNH", "nfet_01v8_lvt", 1, 0.5, ("D230", "RNG", "OUT", "VSS"), "lvt: VGS 0.7 V at 1.0 V tap, 1.7 V"),
+    ("MPH", "pfet_01v8_lvt", 1, 0.5, ("D230", "RNGB", "OUT", "VDD"), "lvt: VSG 1.0 V at 1.0 V tap"),
     ("MIP", "pfet_01v8", 0.84, 0.15, ("RNGB", "RNG", "VDD", "VDD"), "minimum inverter, static pin"),
     ("MIN", "nfet_01v8", 0.42, 0.15, ("RNGB", "RNG", "VSS", "VSS"), "minimum inverter, static pin"),
 ]
@@ -78,18 +99,20 @@ def schematic():
         f"T {{{UNITS} equal res_high_po units W {UNIT_W} L {UNIT_L} (~{UNIT_OHMS / 1e3:.2f} kohm, "
         f"string ~{STRING_OHMS / 1e3:.0f} kohm: {1.2 / STRING_OHMS * 1e6:.2f} uA at 1.2 V, budget 3 uA).}}"
         " 0 -720 0 0 0.3 0.3 {}",
-        f"T {{Taps {TAP_LOW}/{UNITS} and {TAP_HIGH}/{UNITS} of VTOP: 0.8 V and 1.0 V at V_t = 1.2 V. "
-        "Unit mismatch 2.06 % um / sqrt(17 um2) = 0.50 %; tap ratio sigma (1/3)(0.50 %) sqrt(1/48 + 1/24)"
-        " = 0.042 % at 0.8 V.}} 0 -690 0 0 0.3 0.3 {}",
-        "T {Thevenin resistance at the taps ~93 kohm (0.8 V) and ~58 kohm (1.0 V): 12 and 10 uVrms to"
-        " 100 kHz, cut further by the low-pass filter.} 0 -660 0 0 0.3 0.3 {}",
+        f"T {{Taps {TAP_LOW}/{UNITS} and {TAP_HIGH}/{UNITS} of VTOP: {TAP_LOW / UNITS * V_T:.5f} V and "
+        f"{TAP_HIGH / UNITS * V_T:.5f} V at the zero-slope V_t = {V_T} V (design review DR-2). "
+        f"Unit mismatch 2.06 % um / sqrt({UNIT_W * UNIT_L:g} um2) = {UNIT_SIGMA:.2f} %; tap ratio sigma "
+        f"{ratio_sigma(TAP_LOW):.3f} % at 0.8 V, {ratio_sigma(TAP_HIGH):.3f} % at 1.0 V.}} 0 -690 0 0 0.3 0.3 {{}}",
+        f"T {{Thevenin resistance at the taps ~{thevenin(TAP_LOW) / 1e3:.0f} kohm (0.8 V) and "
+        f"~{thevenin(TAP_HIGH) / 1e3:.0f} kohm (1.0 V): about 12 and 10 uVrms to 100 kHz, cut further by "
+        "the low-pass filter.} 0 -660 0 0 0.3 0.3 {}",
     ]
     for number, (kind, net) in enumerate([("iopin", "VTOP"), ("iopin", "VSS"), ("iopin", "VDD"),
                                           ("ipin", "RNG"), ("opin", "OUT")]):
         lines.append(f"C {{devices/{kind}.sym}} -200 {-600 + 20 * number} 0 0 {{name=p{number} lab={net}}}")
     for index in range(1, UNITS + 1):
-        column, row = divmod(index - 1, 12)
-        lines += resistor(index, 120 * column, -100 * row - 200 + 1400)
+        column, row = divmod(index - 1, 24)
+        lines += resistor(index, 120 * column, -100 * row - 200 + 2600)
     for number, (name, symbol, width, length, nets, reason) in enumerate(DEVICES):
         lines += mosfet(name, symbol, width, length, nets, reason, 1000 + 400 * (number % 2), -500 + 200 * (number // 2))
     lines.append("C {devices/capa.sym} 1800 -500 0 0 {name=CwO m=1 value=50f footprint=1206 device=\"wire estimate\"}")

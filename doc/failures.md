@@ -3,6 +3,18 @@
 Each failure met while building the circuit, with its cause and fix. Figures name the run that made
 them; "dev deck" means a short ngspice deck of one block at one corner, not committed.
 
+## Divider taps off the zero-slope VTOP: 29.2 ppm/C at slow
+- Seen: the whole sign-off run of `.ci/run`: `tc` 24.2 ppm/C at tt, 29.2 at slow (RNG = 0)
+  against 30. A quadratic fit of the tt sweep (VREF against T - 42.5 C) gave a curvature of
+  -3.2e-7 V/C2, worth 16.6 ppm/C alone, and a linear residue of -10.3 uV/C.
+- Cause: the range divider's taps sat at exactly 2/3 and 5/6 of VTOP (72 units, taps 48 and 60),
+  so the trim put VTOP at 1.1997 V, 4.6 mV under the VTOP of zero slope (design review DR-2).
+- Fix: V_t = 1.2043 V from that residue (one trim step, 3.0 mV of VTOP, adds 10 uV/C at VTOP);
+  taps at 184/277 and 230/277 of 277 equal units (within 0.01 % of 0.8 / V_t and 1.0 / V_t), and
+  R4 from 94.4 to 95.0 kohm so that the middle of the trim lands on V_t. `signoff sim ... tc
+  --samples 0`: 19.2 / 19.3 ppm/C at tt (RNG 0 / 1, code 16), 17.8 at slow and 17.5 at fast
+  (RNG 0); the linear residue at tt is now +4.7 uV/C, the trim's own quantisation.
+
 ## Error amplifier: 7 degrees of phase margin in the whole circuit
 - Seen: `signoff sim signoff/eistrim.toml ea_stab --corner tt`: crossover 284 kHz, phase margin
   7.1 deg, loop gain 38.6 dB at 1 Hz.
