@@ -37,16 +37,17 @@ built yet stands on ``signoff/pending``.
        and 230/277 of 277 equal units (within 0.01 % of 0.8 / V_t and 1.0 / V_t); R4 95.0 kohm
        puts the middle of the trim on V_t. Written beside the divider in its generator.
      - ``tc`` at every corner. The first taps (2/3 and 5/6, VTOP 1.1997 V) gave 24.2 ppm/C at tt
-       and 29.2 at slow (``doc/failures.md``). Now: see the README's table.
+       and 29.2 at slow (``doc/failures.md``). Now: 19.2 and 19.3 ppm/C at tt (code 16), 17.8
+       at slow, 17.5 at fast, against 30.
    * - DR-3
      - The resistor-ratio correction cancels only about half the pnp's curvature; a 12 ppm/C
        budget was wrong.
      - budget wrong; stretch at risk
      - f = 0.5 of R4 in res_generic_po, budget 16 to 18 ppm/C of curvature; the arithmetic is
        beside R4 in ``xschem/ptat_core.sch``.
-     - ``tc`` and ``tc_stretch``. Now: the stretch (12 ppm/C) is missed, 24.2 ppm/C at tt and
-       29.2 at slow; a stretch row gates nothing, so it is noted in ``signoff/pending`` without a
-       row of its own.
+     - ``tc`` and ``tc_stretch``. Now: the curvature alone is worth 16.6 ppm/C (quadratic fit of
+       the tt sweep), and the stretch (12 ppm/C) is missed at 19.3 ppm/C worst; a stretch row
+       gates nothing, so it is noted in ``signoff/pending`` without a row of its own.
    * - DR-4
      - The kit's process Monte Carlo does not move the poly sheets in ngspice, so it cannot bound
        the generic-poly share f.
@@ -62,8 +63,8 @@ built yet stands on ``signoff/pending``.
        smallest core current, released by a copy of the bias current.
      - ``startup`` at every corner and both RNG, from a 10 us ramp and from an all-zero state,
        printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now:
-       settles in 276 us (ramp) and 268 us (all-zero) at tt, RNG 0, 309 us worst (slow, RNG 1);
-       the injector ends at 22.5 pA worst (fast, RNG 1).
+       settles in 276 us (ramp) and 268 us (all-zero) at tt, RNG 0, 310 us worst (slow, RNG 1);
+       the injector ends at 21.8 pA worst (fast, RNG 0).
    * - DR-6
      - Trim and range switches below threshold at 1.7 V, slow, -40 C: 0.1 to 1 Mohm, whose noise
        reaches VREF times the offset gain.
@@ -71,19 +72,19 @@ built yet stands on ``signoff/pending``.
      - lvt switches; the range divider's select as lvt transmission gates on a high-resistance
        string.
      - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm) and ``noise`` at slow. Now:
-       9.6 kohm at slow, 3.5 at tt; noise at slow 53.7 / 66.2 uVrms (RNG 0 / 1).
+       9.6 kohm at slow, 3.5 at tt; noise at slow 53.8 / 66.3 uVrms (RNG 0 / 1).
    * - DR-7
      - pfet_01v8 mirrors leave no headroom at 1.7 V, slow, -40 C: the follower's pair in triode at
        RNG = 1.
      - blocks slow rows at RNG = 1
      - pfet_01v8_lvt mirrors and output devices in both amplifiers.
      - ``fol_stab``, ``loadreg`` and ``psrr`` at slow and RNG = 1. Now, slow, RNG 1: phase
-       margin 75.0 / 80.8 deg (0 / 100 uA), load regulation 0.370 mV, rejection 45.9 dB.
+       margin 75.1 / 80.8 deg (0 / 100 uA), load regulation 0.368 mV, rejection 45.9 dB.
    * - DR-8
      - Equal trim units give unequal steps (0.214 to 0.296 %) and a short reach.
      - blocks the trim rows
      - A graded string typed out by ``scripts/ptat_core.py`` from the core's equations.
-     - ``trim`` (all 32 codes at 27 C). Now: steps 0.2437 to 0.2547 % over all corners, reach
+     - ``trim`` (all 32 codes at 27 C). Now: steps 0.2437 to 0.2546 % over all corners, reach
        -3.78 % and +3.78 % at worst (tt).
    * - DR-9
      - The offset budget is spent to the limit; a 30-sample sigma can read above 0.4 mV.
@@ -96,7 +97,7 @@ built yet stands on ``signoff/pending``.
      - The follower's offset becomes slope after trim, with no budget.
      - minor
      - Follower pair 320 um2 each (offset sigma under 0.5 mV by hand).
-     - ``tc_mismatch`` (30 samples, both RNG): 43.8 ppm/C worst against 80. Not built yet: the
+     - ``tc_mismatch`` (30 samples, both RNG): 48.9 ppm/C worst against 80. Not built yet: the
        follower's offset printed by a bench of its own (``signoff/pending``).
    * - R2-1
      - The start-up injector has no minimum: at slow, -40 C, 1.7 V a weak injector holds VTOP
@@ -109,5 +110,5 @@ built yet stands on ``signoff/pending``.
        amplifier's output tied off, the held tap difference printed; and
        ``startup_hold_margin_mismatch`` over 30 samples at tt. Now: 28.5 mV at tt (VTOP held near
        0.79 V, injector ~5 uA, in ``signoff sim ... startup_hold --corner tt``), 20.9 mV at slow,
-       27.8 mV least over the samples; the injector's current is set by a 110 kohm res_high_po
+       27.9 mV least over the samples; the injector's current is set by a 110 kohm res_high_po
        head (7 uA at VTOP = 1 V, slow, 1.7 V), not by a PMOS limit alone.

@@ -47,28 +47,28 @@ resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
-| VREF after the 27 C trim search (`tc`) | +-0.3 % | -0.027 % (code 15) | -0.023 % (code 15) | -0.108 % (slow, RNG 0) |
-| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 24.2 | 24.1 | 29.2 (slow, RNG 0) |
-| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 43.8 (RNG 1, sample 26) |
-| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | -0.113 % (RNG 1, sample 17) |
+| VREF after the 27 C trim search (`tc`) | +-0.3 % | +0.110 % (code 16) | +0.114 % (code 16) | +0.114 % (tt, RNG 1) |
+| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.2 | 19.3 | 19.3 (tt, RNG 1); slow 17.8, fast 17.5 |
+| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 48.9 (RNG 1, sample 29) |
+| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | -0.128 % (RNG 0, sample 15) |
 | PSRR at 10 kHz (`psrr`) | 40 dB min | 46.6 dB | 46.4 dB | 45.9 dB (slow, RNG 1) |
-| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 56.8 | 70.0 | 70.0 (tt, RNG 1) |
-| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.400 mV | 0.403 mV | 0.650 mV (fast, RNG 0) |
-| Supply current, load excluded (`iq`, tt) | 250 uA | 126.6 uA | 127.4 uA | |
+| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 56.9 | 70.1 | 70.1 (tt, RNG 1) |
+| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.399 mV | 0.402 mV | 0.648 mV (fast, RNG 0) |
+| Supply current, load excluded (`iq`, tt) | 250 uA | 127.2 uA | 128.0 uA | |
 | Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.337 mV | | |
-| Error amplifier phase margin (`ea_stab`) | 45 deg min | 64.6 deg | | 62.9 deg (slow) |
-| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.7 / 71.2 deg | 64.7 / 71.2 deg | 55.6 deg (fast, 0 uA, RNG 1) |
-| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 275.9 us | 277.7 us | 309.4 us (slow, RNG 1) |
-| VREF at the end of start-up, untrimmed (`startup`) | +-5 % | -0.027 % | -0.023 % | -0.61 % (fast, RNG 0) |
-| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2437 / 0.2442 % | 0.2437 / 0.2441 % | 0.2437 / 0.2547 % |
+| Error amplifier phase margin (`ea_stab`) | 45 deg min | 64.5 deg | | 62.8 deg (slow) |
+| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.8 / 71.2 deg | 64.8 / 71.2 deg | 55.6 deg (fast, 0 uA) |
+| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 275.9 us | 277.9 us | 309.6 us (slow, RNG 1) |
+| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.134 % | -0.130 % | -0.62 % (fast, RNG 0) |
+| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2437 / 0.2442 % | 0.2437 / 0.2441 % | 0.2437 / 0.2546 % (slow) |
 | Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.78 / +3.78 % | -3.78 / +3.78 % | -3.78 / +3.78 % (tt) |
-| TC stretch (`tc`) | 12 ppm/C | 24.2, missed | 24.1, missed | 29.2 (slow), missed |
-| Noise stretch (`noise`) | 90 uVrms | 56.8 | 70.0 | 70.0 |
+| TC stretch (`tc`) | 12 ppm/C | 19.2, missed | 19.3, missed | 19.3 (tt), missed |
+| Noise stretch (`noise`) | 90 uVrms | 56.9 | 70.1 | 70.1 |
 
 The project's own rows: trim switch on resistance at the top tap 3.5 kohm at tt, 9.6 kohm at slow
 (at most 20, `trim_mux_ron`); tap difference held by the start-up injector alone 28.5 mV at tt,
-20.9 mV at slow, 27.8 mV least over 30 mismatch samples (at least 5, `startup_hold`); the
-injector's current at the end of start-up 22.5 pA worst (fast, RNG 1; under 1 nA, `startup`).
+20.9 mV at slow, 27.9 mV least over 30 mismatch samples (at least 5, `startup_hold`); the
+injector's current at the end of start-up 21.8 pA worst (fast, RNG 0; under 1 nA, `startup`).
 
 Not built yet, and listed in `signoff/pending`: the model and its agreement row, the decoder's
 logic bench, reset test and flow, the layouts of the PTAT core and the error amplifier, the four
