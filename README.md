@@ -89,12 +89,16 @@ Build and run the main job, the typical characterisation of every bench (both RN
 
     make typical
 
+(17 minutes on this machine's 2 cores: every bench at tt, with the mismatch samples of the rows
+that have them.)
+
 Pass the tests (builds everything, runs pytest, then `signoff run` whole on each configuration in
 `signoff/`):
 
     make test
 
-`.ci/run` installs what these use and runs `make test` with an empty HOME.
+`.ci/run` installs what these use and runs `make test` with an empty HOME (8 minutes on 2 cores
+on a clean clone).
 
 ## Layout of the repository
 
