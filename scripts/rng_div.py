@@ -15,6 +15,8 @@ then a gate, so the gates carry no DC current. Run: python3 scripts/rng_div.py
 import itertools
 from pathlib import Path
 
+import xschem_parts
+
 V_T = 1.2043   # VTOP of zero slope at tt, from the tc bench (see above)
 UNITS = 277
 TAP_LOW = 184  # RNG = 0: 0.8 V
@@ -41,16 +43,6 @@ def thevenin(tap):
 for _tap, _level in ((TAP_LOW, 0.8), (TAP_HIGH, 1.0)):
     assert abs(_tap / UNITS * V_T / _level - 1) < 5e-4, "tap off 0.05 % from level / V_t"
 
-JUNCTIONS = (
-    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-    "sa=0 sb=0 sd=0\n"
-    "nf=1 mult=1"
-)
-PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
-NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
-
 # device: symbol, W, L, (D, G, S, B), reason
 DEVICES = [
     ("MNL", "nfet_01v8_lvt", 1, 0.5, ("D184", "RNGB", "OUT", "VSS"), "lvt: VGS 0.9 V at 0.8 V tap, 1.7 V; Ron ~10 kohm"),
@@ -65,18 +57,11 @@ LABELS = itertools.count(1)
 
 
 def label(x, y, net, left):
-    return f"C {{devices/lab_pin.sym}} {x} {y} 0 {0 if left else 1} {{name=l{next(LABELS)} lab={net}}}"
+    return xschem_parts.label(LABELS, x, y, net, left)
 
 
 def mosfet(name, symbol, width, length, nets, reason, x, y):
-    pins = PMOS_PINS if symbol.startswith("pfet") else NMOS_PINS
-    lines = [f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\nL={length}\nW={width}\n"
-             f"{JUNCTIONS}\nmodel={symbol}\nspiceprefix=X\n}}"]
-    for pin, net in zip("DGSB", nets):
-        dx, dy = pins[pin]
-        lines.append(label(x + dx, y + dy, net, left=pin == "G"))
-    lines.append(f"T {{{reason}}} {x + 70} {y + 20} 0 0 0.2 0.2 {{}}")
-    return lines
+    return xschem_parts.mosfet(LABELS, name, symbol, width, length, nets, reason, x, y)
 
 
 def resistor(index, x, y):

@@ -4,18 +4,11 @@
 import itertools
 from pathlib import Path
 
+import xschem_parts
+
 TAPS = 32
 PITCH = 320
 OUTPUT = Path(__file__).resolve().parent.parent / "xschem" / "trim_mux.sch"
-
-# kit symbols' junction formulas, kept as the symbols write them
-JUNCTIONS = (
-    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-    "sa=0 sb=0 sd=0\n"
-    "nf=1 mult=1"
-)
 
 # device: symbol, W, L, (D, G, S, B), reason
 SWITCH_N = ("nfet_01v8_lvt", 2, 0.5, ("TA{i}", "SEL{i}", "OUT", "VSS"),
@@ -27,31 +20,17 @@ INVERTER_P = ("pfet_01v8", 0.84, 0.15, ("SELB{i}", "SEL{i}", "VDD", "VDD"),
 INVERTER_N = ("nfet_01v8", 0.42, 0.15, ("SELB{i}", "SEL{i}", "VSS", "VSS"),
               "minimum, static")
 
-# pin offsets of the kit's MOSFET symbols
-PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
-NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
-
-
 LABELS = itertools.count(1)
 
 
 def label(x, y, net, left):
-    flip = 0 if left else 1
-    return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{next(LABELS)} sig_type=std_logic lab={net}}}"
+    return xschem_parts.label(LABELS, x, y, net, left, extra="sig_type=std_logic ")
 
 
 def device(name, spec, x, y, index):
     symbol, width, length, nets, reason = spec
-    pins = PMOS_PINS if symbol.startswith("pfet") else NMOS_PINS
-    lines = [
-        f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\n"
-        f"L={length}\nW={width}\n{JUNCTIONS}\nmodel={symbol}\nspiceprefix=X\n}}"
-    ]
-    for pin, net in zip("DGSB", nets):
-        dx, dy = pins[pin]
-        lines.append(label(x + dx, y + dy, net.format(i=index), left=pin == "G"))
-    lines.append(f"T {{{reason}}} {x + 70} {y + 20} 0 0 0.2 0.2 {{}}")
-    return lines
+    return xschem_parts.mosfet(LABELS, name, symbol, width, length, [net.format(i=index) for net in nets], reason,
+                               x, y, extra="sig_type=std_logic ")
 
 
 def port(kind, net, x, y, number):
