@@ -18,9 +18,11 @@ TOP = "spice/eistrim.spice"
 LEVELS = {0: 0.8, 1: 1.0}
 TRIM_TEMPERATURE = 27
 SWEEP = (-40, 125, 5)
-# The sweep is one operating point a temperature, each solved afresh with the deck's nodesets. A
-# DC sweep of temp re-initialises the junctions at every point without them, fails to converge from
-# 20 C on, and ngspice's transient fallback then lands at false points (VREF 0.24 V seen).
+# The sweep is one operating point a temperature, each a one-point DC sweep with the deck's
+# nodesets. One DC sweep of temp over the range was seen to fail twice: at gmin 1e-15 its points
+# from 20 C on reached ngspice's transient fallback (VREF 0.24 V); at gmin 1e-12 it ran at tt and
+# fast, but at slow ngspice stopped on a fatal BSIM4 parameter check (Pclm of the start-up's
+# pull-up) that the separate points did not raise.
 WINDOW_PCT = 5
 STEP_PCT = 0.25
 MIDDLE_CODE = 15.5
