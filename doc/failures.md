@@ -62,16 +62,17 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 ## Whole circuit: false operating points
 - Seen: `psrr` at tt: "Dynamic gmin stepping failed ... source stepping failed", then the
   transient op stopped at VREF 0.24 V, VTOP 1.02 V; the deck's level check refused the figure.
-  Then in `tc` at tt: a DC sweep of temp from -40 C failed at its first point, one from 25 C down
-  failed at 20 C (VREF 0.244 V), and one operating point a temperature still failed at 20 C; the
-  bench's session refuses any point found through ngspice's transient fallback.
-- Cause: Newton from scratch does not reliably find the bandgap's working point with gmin at
-  1e-15 S: gmin and source stepping both fail, so whether a point converges depends on the
-  temperature. A DC sweep of temp starts each point from scratch too.
+  Then in `tc` at tt: a DC sweep of temp from -40 C reached the transient fallback, one from 25 C
+  down failed at 20 C (VREF 0.244 V), and one operating point a temperature still failed at 20 C;
+  the bench's session refuses any point found through ngspice's transient fallback.
+- Cause: with gmin at 1e-15 S, Newton did not reliably reach the bandgap's working point: gmin
+  and source stepping both failed, at some temperatures and not at others.
 - Fix: gmin 1e-12 S in the configuration's options (VREF moves by 0.6 uV at -40 C; all 34
   temperatures then converge directly in a dev run of the tc deck at tt), itl1 = itl6 = 2000, a
   `.nodeset` of VTOP, the divider, the filter and VREF in every operating-point deck and in the
-  trim-search deck, and the tc sweep as one operating point a temperature. The level checks stay.
+  trim-search deck, and the tc sweep as one operating point a temperature (a single DC sweep of
+  temp at gmin 1e-12 ran at tt and fast but stopped at slow on a fatal BSIM4 parameter check, Pclm
+  of the start-up's pull-up, dev runs). The level checks stay.
 
 ## Noise bench: "Too many iterations without convergence"
 - Seen: `noise` at tt: the `.noise` analysis aborted after the operating point had converged.
