@@ -1,23 +1,36 @@
 # Eistrim build: leaf netlists from xschem, the trim decoder from RTL, and the top in SPICE.
 
 SHELL := /bin/bash
+, := ,
 PYTHON ?= python3
 BUILD := build
 CELLS := ptat_core ea startup bias trim_mux rng_div lpf follower
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD))/xschem-home
 
-.PHONY: all netlists symbols decoder typical test clean
+.PHONY: all netlists symbols decoder typical test clean crossings startup-ramps
 all: netlists decoder
 
 # every configuration in signoff/ (the locked limits are included by them, not run on their own)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= 2
-TYPICAL := tc trim psrr noise loadreg iq ea_vos ea_stab fol_stab startup startup_hold trim_mux_ron
+JOBS ?= $(shell nproc)
+TYPICAL := tc trim psrr noise loadreg iq ea_vos fol_vos ea_stab fol_stab headroom startup startup_hold trim_mux_ron
+
+# signoff sim prints nothing until its last run ends, so a watcher prints the runs started each minute
+# $(1): the command, $(2): its --out folder
+define with_progress
+	@echo "$(1)"; ( $(1) ) & command=$$!; start=$$(date +%s); ticks=0; \
+	while kill -0 $$command 2>/dev/null; do \
+	  sleep 5; ticks=$$((ticks + 1)); \
+	  if [ $$((ticks % 12)) -eq 0 ] && kill -0 $$command 2>/dev/null; then \
+	    echo "  $$(( ($$(date +%s) - start) / 60 )) min: $$(ls -d $(2)/spec/*/*/ 2>/dev/null | wc -l) runs started"; \
+	  fi; \
+	done; wait $$command
+endef
 
 # the main job: the typical characterisation of every bench, both RNG settings
 typical: all
-	signoff sim signoff/eistrim.toml $(TYPICAL) --corner tt -j $(JOBS) --out $(BUILD)/typical
+	$(call with_progress,signoff sim signoff/eistrim.toml $(TYPICAL) --corner tt -j $(JOBS) --out $(BUILD)/typical,$(BUILD)/typical)
 
 # the tests: the Python measurements, then sign-off whole on each configuration
 test: all
@@ -42,8 +55,65 @@ $(BUILD)/trim_dec/trim_dec.v: rtl/trim_dec.sv scripts/trim_dec_synth.tcl
 $(BUILD)/trim_dec/trim_dec.spice: $(BUILD)/trim_dec/trim_dec.v scripts/trim_dec_spice.py
 	$(PYTHON) scripts/trim_dec_spice.py $< $@
 
+# ---- corner crossings and start-up beyond the 10 us ramp: run once, outside CI ----
+# At most 2 runs at once unless JOBS is given (also for the spread below). Every group runs even when one misses a row; the
+# target fails at the end if any did. The tables are build/crossings/*/spec/table.md.
+CROSSING_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs
+CROSSING_BENCHES := tc trim psrr noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron
+CROSSINGS_CONFIG := crossings/crossings.toml
+# 3 x 0.289 mV, ea_offset_sigma of the present amplifier, and 3 x 0.337 mV of the first one
+OFFSETS := -1.011m$(,)-0.867m$(,)0.867m$(,)1.011m
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings; rm -f $(BUILD)/crossings/missed
+	$(call with_progress,signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings/corners,$(BUILD)/crossings/corners) || echo corners >> $(BUILD)/crossings/missed
+	@$(MAKE) --no-print-directory startup-ramps KEEP_GOING=1
+	@if [ -s $(BUILD)/crossings/missed ]; then echo "crossings: a row missed or a run failed in $$(tr '\n' ' ' < $(BUILD)/crossings/missed)"; exit 1; fi
+
+# 1 ms and 10 ms supply ramps at slow and fast; the 10 us ramp at slow with the error amplifier's
+# offset at +3 and -3 sigma. RNG = 1, the slower start (startup, slow).
+startup-ramps: all
+	@mkdir -p $(BUILD)/crossings; $(if $(KEEP_GOING),,rm -f $(BUILD)/crossings/missed)
+	$(call with_progress,signoff sim $(CROSSINGS_CONFIG) startup_ramp --corner slow$(,)fast --at rng=1 --at ramp=1m$(,)10m --at vos=0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings/ramps,$(BUILD)/crossings/ramps) || echo ramps >> $(BUILD)/crossings/missed
+	$(call with_progress,signoff sim $(CROSSINGS_CONFIG) startup_ramp --corner slow --at rng=1 --at ramp=10u --at vos=$(OFFSETS) -j $(CROSSING_JOBS) --out $(BUILD)/crossings/offsets,$(BUILD)/crossings/offsets) || echo offsets >> $(BUILD)/crossings/missed
+	@if [ -z "$(KEEP_GOING)" ] && [ -s $(BUILD)/crossings/missed ]; then echo "start-up ramps: a row missed or a run failed in $$(tr '\n' ' ' < $(BUILD)/crossings/missed)"; exit 1; fi
+
 symbols:
 	$(PYTHON) scripts/xschem_symbol.py $(CELLS:%=xschem/%.sch)
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- layout: the drawn cells (Magic over the kit's device generators) ----
+.PHONY: layout
+all: layout
+layout: $(BUILD)/layout/ptat_core.gds $(BUILD)/layout/ea.gds
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic exits 0 after a Tcl error, so the old file is removed first and the log is checked.
+$(BUILD)/layout/ea.gds: layout/ea.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ea.tcl < /dev/null > $(BUILD)/layout/ea.log 2>&1
+	@if grep -q "Error parsing" $(BUILD)/layout/ea.log || ! test -s $@; then cat $(BUILD)/layout/ea.log; echo "Magic did not write $@"; exit 1; fi
+
+# the core takes its sizes from the schematic's generator
+$(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl xschem/ptat_core_sizes.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ptat_core.tcl < /dev/null > $(BUILD)/layout/ptat_core.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/ptat_core.log; exit 1; }
+	@grep -q "^ptat_core: " $(BUILD)/layout/ptat_core.log && test -s $@ || { grep -i error $(BUILD)/layout/ptat_core.log; echo "Magic did not finish layout/ptat_core.tcl"; exit 1; }
+
+# ---- spread of the poly sheets: outside CI, 618 trim searches of the whole circuit ----
+.PHONY: spread
+spread: all
+	$(PYTHON) -m eistrim.spread --jobs $(CROSSING_JOBS) --out $(BUILD)/spread --record doc/spread.md
+
+# ---- pictures of the drawn cells for the README (committed, remade by hand after a change) ----
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ptat_core.gds doc/ptat_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ea.gds doc/ea_layout.png

@@ -32,7 +32,7 @@ xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
 set num_threads=1
 op
 let vref_op = v(vref)
-let vos_mv = (v(xdut.xcore.ina) - v(xdut.xcore.tb)) * 1000
+let vos_mv = (v(xdut.ina) - v(xdut.xcore.tb)) * 1000
 if abs(vref_op / 0.8 - 1) < 0.05
   print vos_mv
 else

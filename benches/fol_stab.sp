@@ -24,7 +24,7 @@ cload vref 0 20p
 iload vref 0 dc {iload}
 
 * the core loop closed (EAOUT on VTOP); the follower's loop cut between vref and fb
-xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref fb vtop vtop eistrim_open
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref fb vtop vtop ina ina eistrim_open
 * start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
 * RNG = 1 was seen); the level check below still judges the point it reaches
 .nodeset v(vtop)=1.2 v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng} v(fb)={0.8+0.2*rng}

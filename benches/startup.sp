@@ -49,12 +49,19 @@ while runs < 2
   let final_err_pct = (vfinal / level - 1) * 100
   let inj_ua = abs(@r.xdut.xcore.xstart.xrinj.rhead[i])[length(v(vref)) - 1] * 1e6
   print final_err_pct inj_ua
-  if abs(final_err_pct) < 5
-    meas tran m_settle when err = 1e-3 cross = last
-    let settle_us = m_settle * 1e6
-    print settle_us
-  else
+  * A failed meas keeps the value of an earlier run, so the settling time is preset in this run's
+  * own plot to a value that the check refuses, and must leave 100 us of the run settled.
+  let m_settle = -1
+  meas tran m_settle when err = 1e-3 cross = last
+  if abs(final_err_pct) >= 5
     echo "error: VREF ends at $&vfinal V, not near $&level V; no settling time"
+  else
+    if m_settle <= 0 | m_settle > 900u
+      echo "error: VREF did not settle within the run (last crossing of 0.1 % at $&m_settle s)"
+    else
+      let settle_us = m_settle * 1e6
+      print settle_us
+    end
   end
   let runs = runs + 1
 end

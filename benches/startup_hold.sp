@@ -25,13 +25,13 @@ rtrim0 t0 trim0 1k
 cload vref 0 20p
 iload vref 0 dc 100u
 
-xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref vdd vtop eistrim_open
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref vdd vtop ina ina eistrim_open
 
 .control
 set num_threads=1
-save vtop xdut.ina xdut.tb @r.xdut.xstart.xrinj.rhead[i]
+save vtop ina xdut.tb @r.xdut.xstart.xrinj.rhead[i]
 op
-let dv_mv = (v(xdut.ina) - v(xdut.tb)) * 1000
+let dv_mv = (v(ina) - v(xdut.tb)) * 1000
 let inj_ua = abs(@r.xdut.xstart.xrinj.rhead[i]) * 1e6
 let vtop_v = v(vtop)
 print dv_mv

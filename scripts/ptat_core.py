@@ -14,17 +14,26 @@ VT = 1.380649e-23 * 300.15 / 1.602176634e-19
 RATIO = 8
 STEP = 0.0025
 CODES = 32
-F_GENERIC = 0.5
-# R4 puts the middle of the trim (between codes 15 and 16) on the zero-slope VTOP, V_t = 1.2043 V
-# (scripts/rng_div.py): at 94.4 kohm the whole circuit's middle sat at 1.2012 V in the tc bench at
-# tt; the PTAT drop R4 I (0.472 V) rises by 3.1 mV at 95.0 kohm, and the branch current stays set by R1.
-R4_TOTAL = 95.0e3
+# R4 centres the trim on the untrimmed spread, not on tt alone: with the sheets 3 sigma apart the
+# slow corner reads high and the fast corner low, so the middle of the codes sits 0.4 % under the
+# nominal VREF at tt, which trims at code 17 (make spread, doc/spread.md). At 97.3 kohm code 17 lands
+# within 0.01 % of the zero-slope VTOP (scripts/rng_div.py), so tt keeps its best TC.
+R4_TOTAL = 97.3e3
 K_TAP = 0.10
 
 # sheets of the kit at 27 C (high_po body referred to its 30 C tnom)
 HP_WIDTH = 1.41
 R1_LENGTH = 45.5
-STRING_WIDTH = 2.0
+# R4's high_po part above the string is MID_UNITS units of R1's own size, so that R1 and R4 are
+# drawn from one unit; what is left of R4 is res_generic_po (f = 0.23, printed on the schematic)
+MID_UNITS = 6
+GENERIC_UNITS = 8
+GENERIC_WIDTH = 1.0
+# The string is res_high_po like R1, so that the trim's range follows R1's sheet. Its units are far
+# above the 40 to 56 ohm steps because the kit's high_po head alone is 220 ohm at this width: the
+# string of 31 units hangs across one high_po section RS of 1/STRING_SHARE of the string, so a
+# unit of (STRING_SHARE + 1) steps moves the tap by one step.
+STRING_SHARE = 29
 
 
 def high_po(width, length, celsius=27.0):
@@ -44,6 +53,11 @@ def high_po_length(width, ohms):
 
 def generic_po_length(width, ohms):
     return ohms * (width - 0.056) / 48.2
+
+
+def snap(length):
+    """Lengths on the kit's 5 nm grid, so that the drawing and the schematic agree."""
+    return round(length / 0.005) * 0.005
 
 
 def branch_current(r1, r4, tap, k):
@@ -79,12 +93,55 @@ def design():
     veb = VT * math.log(current / 7.19e-18) - 0.03  # rough, only for the printed estimate
     vtop_mid = veb + R4_TOTAL * current
     heights = tap_heights(r1, R4_TOTAL, K_TAP, vtop_mid)
-    units = [b - a for a, b in zip(heights, heights[1:])]
-    string = sum(units)
+    steps = [b - a for a, b in zip(heights, heights[1:])]
+    string = sum(steps)
     low = heights[0]
-    generic = F_GENERIC * R4_TOTAL - string
-    mid = R4_TOTAL - low - string - generic
-    return dict(r1=r1, current=current, vtop_mid=vtop_mid, units=units, low=low, generic=generic, mid=mid, string=string)
+    mid = MID_UNITS * r1
+    generic = R4_TOTAL - low - string - mid
+    # string units and the section they hang across, from steps of the equivalent series string
+    units = [(STRING_SHARE + 1) * step for step in steps]
+    section = sum(units) / STRING_SHARE
+    return dict(r1=r1, current=current, vtop_mid=vtop_mid, steps=steps, units=units, section=section, low=low,
+                generic=generic, mid=mid, string=string, f=generic / R4_TOTAL)
+
+
+def devices(values):
+    """Every resistor of the core: (name, model, width, length, top net, bottom net), top of R4 first."""
+    parts = []
+    hp = lambda ohms: snap(high_po_length(HP_WIDTH, ohms))
+    for side in "AB":
+        node = "TA" if side == "A" else "SB"
+        generic = snap(generic_po_length(GENERIC_WIDTH, values["generic"] / GENERIC_UNITS))
+        upper = "VTOP"
+        for unit in range(GENERIC_UNITS):
+            lower = f"G{side}" if unit == GENERIC_UNITS - 1 else f"G{side}{unit + 1}"
+            parts.append((f"R4{side}G{unit}", "res_generic_po", GENERIC_WIDTH, generic, upper, lower))
+            upper = lower
+        for unit in range(MID_UNITS):
+            lower = f"{node}31" if unit == MID_UNITS - 1 else f"H{side}{unit + 1}"
+            parts.append((f"R4{side}H{unit}", "res_high_po", HP_WIDTH, R1_LENGTH, upper, lower))
+            upper = lower
+        parts.append((f"RS{side}", "res_high_po", HP_WIDTH, hp(values["section"]), f"{node}31", f"{node}0"))
+        for unit in reversed(range(CODES - 1)):
+            upper, lower = f"{node}{unit + 1}", f"{node}{unit}"
+            length = hp(values["units"][unit])
+            if side == "B" and unit == (CODES - 1) // 2:
+                # TB at the electrical middle: two halves, each two units of this size in parallel
+                for half, (top, bottom) in (("U", (upper, "TB")), ("L", ("TB", lower))):
+                    for copy in "12":
+                        parts.append((f"RTB{unit}{half}{copy}", "res_high_po", HP_WIDTH, length, top, bottom))
+            else:
+                parts.append((f"RT{side}{unit}", "res_high_po", HP_WIDTH, length, upper, lower))
+        parts.append((f"R4{side}L", "res_high_po", HP_WIDTH, hp(values["low"]), f"{node}0", side))
+    parts.append(("R1", "res_high_po", HP_WIDTH, R1_LENGTH, "B", "C"))
+    # dummies at both ends of each drawn row, on VSS
+    for row, like in (("G", "R4AG0"), ("H", "R4AH0"), ("S", "RSA")):
+        model, width, length = next(part[1:4] for part in parts if part[0] == like)
+        parts += [(f"RD{row}{end}", model, width, length, "VSS", "VSS") for end in range(2)]
+    return parts
+
+
+DUMMY_PNPS = 16
 
 
 NF = ("nf=1 mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
@@ -135,59 +192,67 @@ def schematic(values):
     sheet.text(-400, -960, "Clamped PTAT core: the error amplifier forces TA(code) = TB, so both branches carry "
                f"VT ln 8 / R1 = {values['current'] * 1e6:.2f} uA at 27 C and VTOP = VEB1 + (R4/R1) VT ln 8.", 0.3)
 
-    # branches: A over Q1, B over R1 over Q2
-    string_ohms = values["units"]
-    for side, x in (("A", 0), ("B", 600)):
-        top = "VTOP"
-        y = -700
-        sheet.resistor(x, y, f"R4{side}G", "res_generic_po", 1, generic_po_length(1, values["generic"]), top, f"G{side}")
-        sheet.capacitor(x + 200, y, f"Cw{side}", "60f", f"G{side}")
-        y += 100
-        node = "TA" if side == "A" else "SB"
-        sheet.resistor(x, y, f"R4{side}H", "res_high_po", HP_WIDTH, high_po_length(HP_WIDTH, values["mid"]), f"G{side}", f"{node}31")
-        y += 100
-        for unit in reversed(range(CODES - 1)):
-            upper, lower = f"{node}{unit + 1}", f"{node}{unit}"
-            if side == "B" and unit == (CODES - 1) // 2:
-                half = generic_po_length(STRING_WIDTH, string_ohms[unit] / 2)
-                sheet.resistor(x, y, f"RT{side}{unit}U", "res_generic_po", STRING_WIDTH, half, upper, "TB")
-                y += 70
-                sheet.resistor(x, y, f"RT{side}{unit}L", "res_generic_po", STRING_WIDTH, half, "TB", lower)
-            else:
-                sheet.resistor(x, y, f"RT{side}{unit}", "res_generic_po", STRING_WIDTH,
-                               generic_po_length(STRING_WIDTH, string_ohms[unit]), upper, lower)
-            y += 70
-        sheet.resistor(x, y + 30, f"R4{side}L", "res_high_po", HP_WIDTH, high_po_length(HP_WIDTH, values["low"]), f"{node}0", side)
-    sheet.resistor(600, 2200, "R1", "res_high_po", HP_WIDTH, R1_LENGTH, "B", "C")
+    # branches: A over Q1, B over R1 over Q2, one column a branch (and one for B's parallel halves)
+    rows = {"A": -700, "B": -700}
+    for name, model, width, length, top, bottom in devices(values):
+        side = "B" if name == "R1" or "B" in name[1:4] or name.startswith("RD") and name[-1] == "1" else "A"
+        x = 0 if side == "A" else 600
+        if name.endswith("2") and name.startswith("RTB"):
+            x += 150
+        else:
+            rows[side] += 70
+        sheet.resistor(x, rows[side], name, model, width, length, top, bottom)
     sheet.pnp(0, 2300, "Q1", "A")
     for index, letter in enumerate("ABCDEFGH"):
         sheet.pnp(600 + 150 * index, 2400, f"Q2{letter}", "C")
+    for index in range(DUMMY_PNPS):
+        sheet.pnp(600 + 150 * index, 2600, f"QD{index}", "VSS")
+    sheet.text(220, 2560, "the drawn array's ring of dummies, emitter, base and collector on VSS")
 
     # sizes and reasons
-    sheet.text(220, -740, f"R4 = {R4_TOTAL / 1e3:.1f} kohm a branch, of which f = {F_GENERIC} is res_generic_po "
-               "(tc1 892 against 514 ppm/K), so R4/R1 rises by about f x 378 ppm/K against the VEB curvature.")
+    sheet.text(220, -740, f"R4 = {R4_TOTAL / 1e3:.1f} kohm a branch, of which f = {values['f']:.2f} is res_generic_po "
+               f"in {GENERIC_UNITS} straight units (tc1 892 against 514 ppm/K), so R4/R1 rises by about f x 378 ppm/K "
+               "against the VEB curvature.")
     sheet.text(220, -710, "f is bounded by the spread: the sheets vary apart (sigma 3.5 % and 2.5 %), so R4/R1 moves "
-               "VTOP by 5.2 f % at 3 sigma, 2.6 % at f = 0.5; with offsets and corners that stays inside the +-3.875 % trim.")
+               f"VTOP by about 7.0 f % ({7.0 * values['f']:.1f} %) with the sheets 3 sigma apart; with the mismatch "
+               "samples and corners that must stay inside the trim's reach (make spread, doc/spread.md).")
     sheet.text(220, -680, "The kit's process Monte Carlo does not move the poly sheets in ngspice, so this bound is "
-               "set here by hand; full cancellation would need f ~ 2.")
-    sheet.text(220, -600, f"high_po part of R4, w = {HP_WIDTH} um: mid {values['mid'] / 1e3:.2f} kohm")
-    sheet.text(220, -500, f"graded string, res_generic_po w = {STRING_WIDTH} um: {min(string_ohms):.1f} to "
-               f"{max(string_ohms):.1f} ohm, each code +0.25 % of VTOP; TB sits at the electrical middle of codes 15 and 16")
+               "set by the spread run; at f = 0.5 the sheets 3 sigma apart left no code for 0.8 V.")
+    sheet.text(220, -600, f"high_po part of R4 above the string: {MID_UNITS} units of R1's size (w {HP_WIDTH}, "
+               f"l {R1_LENGTH} um), {values['mid'] / 1e3:.2f} kohm")
+    sheet.text(220, -570, f"trim string: {CODES - 1} res_high_po units of {min(values['units']):.0f} to "
+               f"{max(values['units']):.0f} ohm across section RS ({values['section']:.0f} ohm), equal to a series "
+               f"string of {min(values['steps']):.1f} to {max(values['steps']):.1f} ohm steps, each code +0.25 % of VTOP")
+    sheet.text(220, -540, "A high_po step of 50 ohm is impossible (the head is 220 ohm at this width), and a generic "
+                 "poly string made the trim's range follow the ratio of the sheets; this one follows R1.")
+    sheet.text(220, -510, "TB sits at the electrical middle of codes 15 and 16: that unit is two halves of two "
+               "parallel units each, so every string piece is a full unit.")
     sheet.text(220, -470, f"tap height k = {K_TAP}: the error amplifier's common mode stays at 0.55 to 0.95 V over corners")
     sheet.text(820, 2170, f"R1 {values['r1'] / 1e3:.2f} kohm sets {values['current'] * 1e6:.2f} uA a branch")
     sheet.text(220, 2260, "Q1 one unit, Q2 eight repeated units (each its own mismatch draw); 3x3 common centroid, Q1 in the centre")
-    sheet.text(220, -630, "wire estimate: 60 fF for the generic segment's routing", 0.15)
+    sheet.text(220, -630, "No wire estimates: the core is drawn (layout/ptat_core.tcl) and simulated extracted.", 0.15)
     return "\n".join(sheet.lines) + "\n"
+
+
+def sizes(values):
+    """Tcl of every resistor's size, read by layout/ptat_core.tcl, so that the drawing follows the schematic."""
+    lines = ["# Generated by scripts/ptat_core.py with xschem/ptat_core.sch; edit the script, not this file.",
+             f"set generic_units {GENERIC_UNITS}", f"set mid_units {MID_UNITS}", f"set codes {CODES}",
+             "# name: model w l (um)"]
+    lines += [f"set size({name}) {{{model} {width} {length:.3f}}}" for name, model, width, length, _, _ in devices(values)]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     values = design()
-    target = Path(__file__).resolve().parent.parent / "xschem" / "ptat_core.sch"
-    target.write_text(schematic(values))
-    units = ", ".join(f"{ohms:.1f}" for ohms in values["units"])
-    print(f"R1 {values['r1']:.0f} ohm, I {values['current'] * 1e6:.3f} uA, string {values['string']:.0f} ohm")
-    print(f"low {values['low']:.0f}, mid {values['mid']:.0f}, generic {values['generic']:.0f} ohm")
-    print(f"units: {units}")
+    folder = Path(__file__).resolve().parent.parent / "xschem"
+    (folder / "ptat_core.sch").write_text(schematic(values))
+    (folder / "ptat_core_sizes.tcl").write_text(sizes(values))
+    units = ", ".join(f"{ohms:.0f}" for ohms in values["units"])
+    print(f"R1 {values['r1']:.0f} ohm, I {values['current'] * 1e6:.3f} uA, string {values['string']:.0f} ohm as steps")
+    print(f"low {values['low']:.0f}, mid {values['mid']:.0f}, generic {values['generic']:.0f} ohm (f {values['f']:.3f}), "
+          f"section {values['section']:.0f} ohm")
+    print(f"string units: {units}")
     return 0
 
 

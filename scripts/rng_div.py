@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Type out xschem/rng_div.sch: the range divider, 277 equal res_high_po units from VTOP to VSS.
+"""Type out xschem/rng_div.sch: the range divider, a string of equal res_high_po units from VTOP to VSS.
 
 The trim forces VREF to 0.8 or 1.0 V, so the taps set VTOP after trim, and with it the slope: they
 must sit at 0.8 / V_t and 1.0 / V_t, V_t being the VTOP of zero slope (design review DR-2).
-V_t = 1.2043 V: the whole circuit's tc bench at tt with taps at exactly 2/3 and 5/6 (VTOP 1.1997 V
-after trim) left a slope of -10.3 uV/C at VREF, -15.4 uV/C at VTOP; one trim step (3.0 mV of
-VTOP, all PTAT) adds 3.0 mV / 300 K = 10 uV/C at VTOP, so the slope vanishes 4.6 mV higher. Taps from VSS: unit 184
-gives 184/277 (0.79997 V at V_t) and unit 230 gives 230/277 (0.99996 V), both within 0.01 % of
-0.8 / V_t and 1.0 / V_t (the shortest equal-unit string within 0.05 %, 247 units, sits at -0.047 %).
-One lvt transmission gate a tap, RNG high selects the 1.0 V tap. OUT feeds the low-pass filter and
-then a gate, so the gates carry no DC current. Run: python3 scripts/rng_div.py
+V_t = 1.2176 V: the whole circuit's tc bench at tt (f = 0.23 of R4 in res_generic_po, the error
+amplifier with cascode Miller compensation) with taps at 156/238 (V_t 1.2204 V) left a linear residue
+of +6.1 uV/C at VREF after trim to 0.79985 V, +9.4 uV/C at VTOP; one trim step (3.0 mV of VTOP, all
+PTAT) adds 3.0 mV / 300 K = 10 uV/C at VTOP, so the slope vanishes 2.8 mV lower. The shortest string
+with both taps within 0.01 % of 0.8 / V_t and 1.0 / V_t is chosen below, and the unit is sized for a
+string of about 413 kohm. One lvt transmission gate a tap, RNG high selects the 1.0 V tap. OUT
+feeds the low-pass filter and then a gate, so the gates carry no DC current.
+Run: python3 scripts/rng_div.py
 """
 
 import itertools
@@ -17,12 +18,22 @@ from pathlib import Path
 
 import xschem_parts
 
-V_T = 1.2043   # VTOP of zero slope at tt, from the tc bench (see above)
-UNITS = 277
-TAP_LOW = 184  # RNG = 0: 0.8 V
-TAP_HIGH = 230 # RNG = 1: 1.0 V
+V_T = 1.2176   # VTOP of zero slope at tt, from the tc bench (see above)
+STRING_TARGET = 413e3  # ohms, the string's total, for its current and noise
+
+
+def taps(v_t, tolerance=1e-4):
+    """The shortest equal-unit string whose taps lie within tolerance of 0.8 / v_t and 1.0 / v_t."""
+    for units in range(150, 400):
+        low, high = round(0.8 / v_t * units), round(1.0 / v_t * units)
+        if abs(low / units * v_t / 0.8 - 1) <= tolerance and abs(high / units * v_t - 1) <= tolerance:
+            return units, low, high
+    raise SystemExit(f"no string of 150 to 399 units has taps within {tolerance:.0e} of 0.8 and 1.0 V at {v_t} V")
+
+
+UNITS, TAP_LOW, TAP_HIGH = taps(V_T)
 UNIT_W = 1.0
-UNIT_L = 3.55
+UNIT_L = round((STRING_TARGET / UNITS - 345.8 / (UNIT_W + 0.156)) * UNIT_W / 325.0 - 0.247, 2)
 OUTPUT = Path(__file__).resolve().parent.parent / "xschem" / "rng_div.sch"
 
 # unit resistance at 27 C, kit res_high_po: head 346 ohm um/(w + 0.16), body 325 ohm/sq
@@ -45,10 +56,10 @@ for _tap, _level in ((TAP_LOW, 0.8), (TAP_HIGH, 1.0)):
 
 # device: symbol, W, L, (D, G, S, B), reason
 DEVICES = [
-    ("MNL", "nfet_01v8_lvt", 1, 0.5, ("D184", "RNGB", "OUT", "VSS"), "lvt: VGS 0.9 V at 0.8 V tap, 1.7 V; Ron ~10 kohm"),
-    ("MPL", "pfet_01v8_lvt", 1, 0.5, ("D184", "RNG", "OUT", "VDD"), "lvt, helps at warm corners"),
-    ("MNH", "nfet_01v8_lvt", 1, 0.5, ("D230", "RNG", "OUT", "VSS"), "lvt: VGS 0.7 V at 1.0 V tap, 1.7 V"),
-    ("MPH", "pfet_01v8_lvt", 1, 0.5, ("D230", "RNGB", "OUT", "VDD"), "lvt: VSG 1.0 V at 1.0 V tap"),
+    ("MNL", "nfet_01v8_lvt", 1, 0.5, (f"D{TAP_LOW}", "RNGB", "OUT", "VSS"), "lvt: VGS 0.9 V at 0.8 V tap, 1.7 V; Ron ~10 kohm"),
+    ("MPL", "pfet_01v8_lvt", 1, 0.5, (f"D{TAP_LOW}", "RNG", "OUT", "VDD"), "lvt, helps at warm corners"),
+    ("MNH", "nfet_01v8_lvt", 1, 0.5, (f"D{TAP_HIGH}", "RNG", "OUT", "VSS"), "lvt: VGS 0.7 V at 1.0 V tap, 1.7 V"),
+    ("MPH", "pfet_01v8_lvt", 1, 0.5, (f"D{TAP_HIGH}", "RNGB", "OUT", "VDD"), "lvt: VSG 1.0 V at 1.0 V tap"),
     ("MIP", "pfet_01v8", 0.84, 0.15, ("RNGB", "RNG", "VDD", "VDD"), "minimum inverter, static pin"),
     ("MIN", "nfet_01v8", 0.42, 0.15, ("RNGB", "RNG", "VSS", "VSS"), "minimum inverter, static pin"),
 ]

@@ -7,12 +7,13 @@
 * The part as a user sees it: the follower's loop is closed at the cell (INN on VREF) and the
 * core loop (ea OUT on VTOP) inside. Benches that open a loop by Tian's method use eistrim_open.
 .subckt eistrim VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
-xcore VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF VTOP VTOP eistrim_open
+xcore VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF VTOP VTOP INA INA eistrim_open
 .ends eistrim
 
-* FB: the follower's inverting input; EAOUT: the error amplifier's output; VTOP: the core's top.
-* In eistrim, FB = VREF and EAOUT = VTOP.
-.subckt eistrim_open VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF FB EAOUT VTOP
+* FB: the follower's inverting input; EAOUT: the error amplifier's output; VTOP: the core's top;
+* INA: the selected tap; EAINP: the error amplifier's non-inverting input (a bench puts an offset
+* source between the two). In eistrim, FB = VREF, EAOUT = VTOP and EAINP = INA.
+.subckt eistrim_open VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF FB EAOUT VTOP INA EAINP
 * one-hot select of the trim tap, sky130_fd_sc_hd cells from rtl/trim_dec.sv
 xdec VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
@@ -31,7 +32,7 @@ xptat VTOP VSS
 + TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 TB A B
 + ptat_core
 * error amplifier: equal taps force equal branch currents; its output device sources VTOP
-xea INA TB EAOUT VDD VSS NB_EA ea
+xea EAINP TB EAOUT VDD VSS NB_EA ea
 * bias from VTOP for the error amplifier's tail and the follower
 xbias VDD VSS VTOP NB_EA NB_FOL bias
 * start-up: injects into VTOP until the bias copy shows the core conducting

@@ -1,0 +1,44 @@
+Eistrim follower input offset in the part, 20 pF and 100 uA at VREF, trim code 15
+* The follower's loop is closed at the cell and its input comes from the filter (1 Mohm), so its
+* offset (pair and mirror mismatch, and the small systematic part) is VREF less the filter's
+* output; the gates draw no current to speak of through the filter.
+.include ../spice/eistrim.spice
+.csparam rng_v = {rng}
+
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+
+vrng rng_drive 0 dc {rng*vdd}
+rrng rng_drive rng 1k
+vtrim4 t4 0 dc 0
+vtrim3 t3 0 dc {vdd}
+vtrim2 t2 0 dc {vdd}
+vtrim1 t1 0 dc {vdd}
+vtrim0 t0 0 dc {vdd}
+rtrim4 t4 trim4 1k
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+
+cload vref 0 20p
+iload vref 0 dc 100u
+
+xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
+* start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
+* RNG = 1 was seen); the level check below still judges the point it reaches
+.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={0.8+0.2*rng} v(xdut.xcore.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
+
+.control
+set num_threads=1
+op
+let vref_op = v(vref)
+let level = 0.8 + 0.2 * rng_v
+let vos_mv = (v(vref) - v(xdut.xcore.vfilt)) * 1000
+if abs(vref_op / level - 1) < 0.05
+  print vos_mv
+else
+  echo "error: VREF at the operating point is $&vref_op V, not near $&level V; no figure"
+end
+.endc
+.end

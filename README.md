@@ -4,11 +4,11 @@ Eistrim is a buffered, curvature-corrected bandgap voltage reference on SKY130 (
 column ADCs of an automotive image sensor. It gives VREF = 0.8 V or 1.0 V (pin RNG) into an ADC
 reference load of 100 uA and 20 pF, from a 1.7 to 1.98 V supply, over -40 to 125 C, with a
 temperature coefficient of at most 30 ppm/C after one trim at 27 C (five static pins TRIM4..TRIM0,
-steps of 0.25 % of VREF over +-4 %).
+steps of 0.25 % of VREF, codes 0 and 31 at about -3.8 % and +3.8 %).
 
-This is the first whole circuit at first-cut transistors: every block works and every bench runs;
-nothing is laid out yet, and the model, the decoder's logic bench and flow, and the planted faults
-are still to come (see `signoff/pending`).
+The PTAT core and its error amplifier are drawn in Magic and every whole-circuit row runs on their
+extracted netlists; the other blocks are still schematics. The model, the decoder's logic bench,
+reset test and flow, and two planted faults are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -19,10 +19,10 @@ are still to come (see `signoff/pending`).
    |  bias: VTOP -> res_high_po -> NMOS diode -> tails of ea and follower  |
    |  startup: PMOS injector into VTOP, released by a copy of the bias     |
    |                                                                       |
-   |   ea (two-stage, lvt pair) --> VTOP (~1.20 V) -----------+            |
+   |   ea (two-stage, cascode Miller) --> VTOP (~1.22 V) -----+            |
    |    ^ INA        ^ TB              |                      |            |
-   |    |            |          ptat_core: R4A/R4B (res_high_po + res_generic_po, f = 0.5)
-   |  trim_mux <-- graded trim string on R4A, Q1 (1 pnp) / R1, Q2 (8 pnp)  |
+   |    |            |          ptat_core: R4A/R4B (res_high_po + res_generic_po, f = 0.23)
+   |  trim_mux <-- trim string across R4A's section, Q1 (1 pnp) / R1, Q2 (8 pnp)
    |    ^ SEL[31:0]                                           |            |
    |  trim_dec (rtl/trim_dec.sv -> sky130_fd_sc_hd)      rng_div (0.8 or 1.0 V tap)
    |    ^ TRIM4..0                                       RNG --+            |
@@ -35,44 +35,94 @@ are still to come (see `signoff/pending`).
           VSS
 ```
 
-VTOP = VEB1 + (R4/R1) VT ln 8. A res_generic_po share f = 0.5 of R4 makes R4/R1 rise with
-temperature against the VEB curvature; the trim moves the A-side sense tap along a graded string.
+VTOP = VEB1 + (R4/R1) VT ln 8. A res_generic_po share f = 0.23 of R4 makes R4/R1 rise with
+temperature against the VEB curvature. The share is bounded by the trim's reach: the two poly
+sheets vary apart, and at f = 0.5 a 3-sigma split of the sheets left no code for 0.8 V (`make
+spread`, `doc/spread.md`). The trim moves the A-side sense tap along a graded string of
+res_high_po units, R1's own material, that hangs across one section of R4A, so the trim's range
+follows R1's sheet. The range divider's taps put the trimmed VTOP on the VTOP of zero slope,
+V_t = 1.2176 V (`scripts/rng_div.py`).
 
-## Results (schematic, typical)
+The error amplifier is a two-stage Miller amplifier with an nfet_01v8_lvt pair (180/5 um a side)
+and lvt cascodes. Its Miller capacitor (about 5.1 pF of MIM) returns at the cascodes' sources, so the
+first stage's output follows VDD and the supply stays off VTOP. A plain Miller capacitor with a
+nulling resistor was built and measured once and missed `psrr` at every corner (35.6 / 33.9 dB at tt
+against 40, `doc/failures.md`).
 
-Figures from `signoff run signoff/eistrim.toml` as run by `.ci/run` on a clean clone (its
-`build/signoff/eistrim/spec/values.csv` and `table.md`), all on the schematic netlist. "tt" is the
-typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high
-resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
+## Results
+
+Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
+849e219 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
+with the PTAT core and the error amplifier extracted from their layouts and every other block as
+its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
+1.7 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
-| VREF after the 27 C trim search (`tc`) | +-0.3 % | +0.110 % (code 16) | +0.114 % (code 16) | +0.114 % (tt, RNG 1) |
-| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.2 | 19.3 | 19.3 (tt, RNG 1); slow 17.8, fast 17.5 |
-| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 48.9 (RNG 1, sample 29) |
-| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | -0.128 % (RNG 0, sample 15) |
-| PSRR at 10 kHz (`psrr`) | 40 dB min | 46.6 dB | 46.4 dB | 45.9 dB (slow, RNG 1) |
-| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 56.9 | 70.1 | 70.1 (tt, RNG 1) |
-| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.399 mV | 0.402 mV | 0.648 mV (fast, RNG 0) |
-| Supply current, load excluded (`iq`, tt) | 250 uA | 127.2 uA | 128.0 uA | |
-| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.337 mV | | |
-| Error amplifier phase margin (`ea_stab`) | 45 deg min | 64.5 deg | | 62.8 deg (slow) |
-| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.8 / 71.2 deg | 64.8 / 71.2 deg | 55.6 deg (fast, 0 uA) |
-| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 275.9 us | 277.9 us | 309.6 us (slow, RNG 1) |
-| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.134 % | -0.130 % | -0.62 % (fast, RNG 0) |
-| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2437 / 0.2442 % | 0.2437 / 0.2441 % | 0.2437 / 0.2546 % (slow) |
-| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.78 / +3.78 % | -3.78 / +3.78 % | -3.78 / +3.78 % (tt) |
-| TC stretch (`tc`) | 12 ppm/C | 19.2, missed | 19.3, missed | 19.3 (tt), missed |
-| Noise stretch (`noise`) | 90 uVrms | 56.9 | 70.1 | 70.1 |
+| VREF after the 27 C trim search (`tc`) | +-0.3 % | -0.025 % (code 16) | -0.021 % (code 16) | -0.117 % (fast, RNG 0) |
+| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.23 | 19.12 | 20.51 (slow, RNG 0); fast 18.61 |
+| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 47.0 (RNG 0, sample 27) |
+| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | -0.117 % (RNG 1, sample 24) |
+| PSRR at 10 kHz (`psrr`) | 40 dB min | 47.1 dB | 47.0 dB | 46.1 dB (slow, RNG 1) |
+| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 55.7 | 68.6 | 68.6 (tt, RNG 1) |
+| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.395 mV | 0.397 mV | 0.641 mV (fast, RNG 0) |
+| Supply current, load excluded (`iq`, tt) | 250 uA | 131.7 uA | 132.5 uA | |
+| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.335 mV | | |
+| Error amplifier phase margin (`ea_stab`) | 45 deg min | 63.1 deg | | 56.2 deg (fast) |
+| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.9 / 71.3 deg | 64.9 / 71.3 deg | 55.7 deg (fast, 0 uA) |
+| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.0 us | 271.8 us | 297.0 us (slow, RNG 1) |
+| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.27 % | -0.27 % | -0.74 % (fast, RNG 0) |
+| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2440 / 0.2445 % | 0.2439 / 0.2444 % | 0.2439 / 0.2459 % (tt, fast) |
+| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.784 / +3.787 % | -3.783 / +3.786 % | -3.783 (tt) / +3.784 % (slow) |
+| TC stretch (`tc`) | 12 ppm/C | 19.23, missed | 19.12, missed | 20.51 (slow), missed |
+| Noise stretch (`noise`) | 90 uVrms | 55.7 | 68.6 | 68.6 |
+| TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.24 | 19.13 | 20.51 (slow, RNG 0); fast 18.66 |
+| Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 63.6 deg | | 56.7 deg (fast); slow 70.5 |
 
-The project's own rows: trim switch on resistance at the top tap 3.5 kohm at tt, 9.6 kohm at slow
-(at most 20, `trim_mux_ron`); tap difference held by the start-up injector alone 28.5 mV at tt,
-20.9 mV at slow, 27.9 mV least over 30 mismatch samples (at least 5, `startup_hold`); the
-injector's current at the end of start-up 21.8 pA worst (fast, RNG 0; under 1 nA, `startup`).
+The `ptat_core` and `ea` configurations hold their own drawn cell extracted and every other block
+as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched.
+
+The project's own rows (all in `eistrim`, same run): trim switch on resistance at the top tap
+2.37 kohm at fast, 9.57 kohm at slow (at most 20, `trim_mux_ron`); tap difference held by the
+start-up injector alone 21.0 mV least (slow; at least 5, `startup_hold`), 28.2 mV least over 30
+mismatch samples at tt; the injector's current at the end of start-up 21.3 pA worst (fast, RNG 0;
+under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
+78.4 mV (fast, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
+0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`).
+
+Outside CI: every block's shortest bench and `tc` at seven corner crossings, and start-up from 1 ms
+and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met (`doc/crossings.md`);
+the untrimmed spread with the poly sheets drawn apart, +0.08 +- 1.65 % (3 sigma) at tt, 0 failed trim
+searches of 309 (`doc/spread.md`, RNG 0, commit 68f53e5).
 
 Not built yet, and listed in `signoff/pending`: the model and its agreement row, the decoder's
-logic bench, reset test and flow, the layouts of the PTAT core and the error amplifier, the four
-planted faults, the spread target and a bench of the follower's own offset.
+logic bench, reset test and flow, and the two planted faults that come with them (the trim bits'
+order in the top netlist, the decoder off by one). The two faults of this step are in
+`signoff/ptat_core.toml`: an R4 unit of the drawing wired to the other branch (caught by LVS), and
+the generic-poly share moved from R4 to R1 in the schematic generator and the drawing alike (caught
+by `tc`, 76.8 to 84.8 ppm/C over the three corners in the same run).
+
+## Layout
+
+The PTAT core and the error amplifier are drawn by short Magic scripts over the kit's device
+generators (`layout/ptat_core.tcl`, `layout/ea.tcl`), built by `make all` into `build/layout/`. Both
+are DRC clean in signoff's KLayout deck and Magic's rules, match their schematics in LVS, and are
+extracted with capacitance for every whole-circuit bench. Areas are signoff's `CELL.area_um2` from
+the run of `.ci/run` named under Results.
+
+| cell | area | matching |
+|---|---|---|
+| ptat_core | 49,696 um2 | 5 x 5 pnp array (Q1 in the centre, Q2 around it, a ring of 16 dummies); R4A/R4B generic and high_po units interleaved, R1 in the middle of the high_po row, the trim string beside its B-side twin, dummies at both ends of every row |
+| ea | 24,516 um2 | pair and mirror as cross-coupled quads with dummy fingers, tails side by side, the MIM column beside the amplifier |
+
+The core's unit sizes come from its schematic's generator (`xschem/ptat_core_sizes.tcl`, written by
+`scripts/ptat_core.py`), so the drawing and the schematic cannot drift apart. The pictures are
+made by `make layout-png` (`scripts/layout_png.py`, KLayout's layout view on the GDS that Magic
+writes).
+
+![PTAT core](doc/ptat_core_layout.png)
+
+![Error amplifier](doc/ea_layout.png)
 
 ## Tools
 
@@ -80,39 +130,49 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 judges every row of the specification on the benches here; only a last line of **SIGNOFF PASS**
 means signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
-Also used: ngspice, xschem, Yosys, Python 3 with pytest, GNU make, and the sky130A kit under
-`$PDK_ROOT`.
+Also used: ngspice, xschem, Magic, Yosys, Python 3 with pytest, GNU make, KLayout's Python module
+(`$PYTHON_EXE`, for the layout pictures only), and the sky130A kit under `$PDK_ROOT`.
 
 ## Commands
 
-Build and run the main job, the typical characterisation of every bench (both RNG settings):
+Build and run the main job, the typical characterisation of every bench (both RNG settings, the
+mismatch samples of the rows that have them), on every core and with a line of progress each
+minute:
 
     make typical
-
-(17 minutes on this machine's 2 cores: every bench at tt, with the mismatch samples of the rows
-that have them.)
 
 Pass the tests (builds everything, runs pytest, then `signoff run` whole on each configuration in
 `signoff/`):
 
     make test
 
-`.ci/run` installs what these use and runs `make test` with an empty HOME (8 minutes on 2 cores
-on a clean clone).
+`.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
+commit 849e219 it ran 68 minutes on this machine's 8 cores, beside another job for its first
+half: the whole circuit's 66 `tc` runs and the 60 of `fol_vos` take most of it.
+
+Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
+
+    make crossings        # every block's shortest bench at seven corner crossings, doc/crossings.md
+    make startup-ramps    # start-up from 1 ms and 10 ms ramps and with 3 sigma of offset, doc/crossings.md
+    make spread           # both poly sheets drawn apart with the mismatch samples, doc/spread.md
 
 ## Layout of the repository
 
 - `xschem/`: the leaf cells, one block a file, with their symbols: ptat_core (typed out by
-  `scripts/ptat_core.py`), ea, startup, bias, trim_mux (`scripts/trim_mux.py`), rng_div
-  (`scripts/rng_div.py`), lpf, follower.
+  `scripts/ptat_core.py`, with its sizes for the drawing), ea, startup, bias, trim_mux
+  (`scripts/trim_mux.py`), rng_div (`scripts/rng_div.py`), lpf, follower.
+- `layout/`: the Magic scripts of the drawn cells.
 - `spice/eistrim.spice`: the top level, hand-written SPICE.
 - `rtl/trim_dec.sv`: the trim decoder; `scripts/trim_dec_synth.tcl` and
   `scripts/trim_dec_spice.py` turn it into a SPICE subcircuit of sky130_fd_sc_hd cells.
 - `benches/`: plain ngspice decks; `eistrim/`: the Python command benches (trim search and
-  temperature sweep, all 32 codes) and their measurements; `tests/`: their tests.
-- `signoff/`: the configuration, the locked limits and the pending list.
-- `doc/design_review.rst`: the review of the plan and where each finding stands;
-  `doc/failures.md`: design failures met on the way, with cause and fix.
+  temperature sweep, all 32 codes), the headroom listing, the spread run and their measurements;
+  `tests/`: their tests, and `tests/faults/` the planted faults.
+- `signoff/`: the configurations (the whole circuit, the drawn core, the drawn amplifier), the
+  locked limits and the pending list; `crossings/`: the extra corners of `make crossings`.
+- `doc/design_review.rst`: the reviews and where each finding stands; `doc/failures.md`: design
+  failures met on the way, with cause and fix; `doc/crossings.md` and `doc/spread.md`: the records
+  of the runs outside CI.
 
 ## References
 

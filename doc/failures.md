@@ -85,3 +85,157 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 - Cause: it read the voltage-injection result as `ac1.tv`, the first pass's plot, in every pass.
 - Fix: keep the plot's name (`set p1 = $curplot`) and read `{$p1}.tv`. The committed loop benches
   make one pass a run, so `ac1` is their own plot.
+
+## Error amplifier: the tail out of saturation at the fast corner
+- Seen: dev deck of the whole circuit at ff, 1.98 V, 125 C, code 15, 100 uA load (operating point,
+  `@m...[vds]` and `[vdsat]` of every amplifier device): the tail devices M5A/M5B had VDS 205 mV
+  against VDSAT 209 mV (-3.7 mV), at both RNG settings; each carried 1.75 uA against 1.88 uA in the
+  bias diode.
+- Cause: the taps sit at 0.61 V at fast and 125 C, and the lvt pair (60/15 um, W/L 4) needed a VGS
+  of 0.41 V at 1.75 uA, which left the tail 205 mV.
+- Fix: the pair at the same area as 180/5 um (W/L 36), deeper in weak inversion, so its VGS is about
+  90 mV lower. The tail keeps the bias diode's geometry (2/4 um). Least VDS - VDSAT of every active
+  amplifier device in the same deck, after the compensation change below: 79 mV at fast (the tail;
+  77 to 82 mV over mismatch seeds 1 to 5), 188 mV at tt, 215 mV at slow (the cascodes); the tail
+  now carries 1.83 uA against the diode's 1.88 uA at fast. `ea_vos` (30 samples, tt) 0.314 mV with
+  the pair change alone.
+
+## Error amplifier: plain Miller compensation misses the supply rejection
+- Seen: the amplifier with a Miller capacitor and nulling resistor from N1 to OUT (40 x 40 um MIM,
+  res_high_po 1 x 10 um) in place of the gate capacitance to VDD, the pair at 180/5 um. `signoff sim
+  signoff/eistrim.toml psrr`: 35.6 / 33.9 dB at tt (RNG 0 / 1), 35.3 / 33.6 dB at slow, 35.1 / 33.4
+  dB at fast, against 40 dB; VTOP's own rejection 24.5 dB at tt. `ea_stab`: 61.1 deg at 139 kHz
+  (tt), 68.7 deg (slow), 54.0 deg (fast). `noise`: 54.1 / 66.6 uVrms at tt, 51.9 / 64.0 at slow.
+  With 30 x 30 um the phase margin fell to 27 deg (tt).
+- Cause: the capacitor ties N1 to VTOP above the crossover, so the output device's VSG follows the
+  supply and only the loop gain at 10 kHz (about 20 dB) rejects it (design review DR-1).
+- Fix: the capacitor returned at the cascodes' sources (cascode Miller) below.
+
+## Error amplifier: cascode Miller compensation kept
+- The first stage got lvt cascodes (10/1 um) between the pair and the mirror, biased at VC =
+  VGS(MQ) + VGS(MKD) from a quarter bias unit, and the Miller capacitor (4 x 25 x 25 um of MIM,
+  about 5.1 pF; the generator draws 30 um at most) runs from OUT to D1, the source of the cascode
+  on the INP side. N1 then follows VDD through the mirror, and the supply stays off VTOP.
+- Measured with the schematic in the whole circuit: `ea_stab` 64.9 deg at 112 kHz (tt), 72.0 deg
+  at 99 kHz (slow), 57.5 deg at 116 kHz (fast); `psrr` 47.0 / 47.0 dB at tt, 46.2 / 46.1 dB at slow,
+  47.7 / 47.7 dB at fast (VTOP 53.0, 50.0 and 54.3 dB); `noise` 54.0 / 66.4 uVrms at tt, 51.9 /
+  64.0 at slow; `ea_vos` sigma 0.289 mV over 30 samples (tt); `startup` settles in 272 us at tt,
+  297 us at slow, 250 us at fast. The gate-capacitance version with the same pair gave 62.8 / 61.2 /
+  64.3 deg, 46.8 / 46.7 dB at tt and 46.2 / 46.1 dB at slow (VTOP 48.7 dB), and the same noise.
+- Cost: the cascode bias draws about 2.2 uA more (`iq` 129.4 uA at
+  tt, RNG 0). The crossover at slow (99 kHz) is just under the plan's 0.1 MHz, and VTOP's rejection at
+  slow (50.0 dB) is under the plan's 52 dB; both rows are met.
+- Side effect on `tc`: 22.2 / 22.3 ppm/C at tt (was 19.2 / 19.3), 18.4 at slow, 20.7 at fast (`signoff
+  sim ... tc --samples 0`), under 30. The old amplifier's input offset drifted from -43 to +97 uV
+  over -40 to 125 C (dev deck, tt, code 15), and the zero-slope VTOP V_t behind the divider taps
+  and R4 was found with that drift in it; the new amplifier drifts from -6 to +14 uV, so V_t has
+  moved. Over 30 mismatch samples at tt the worst TC is 55.3 ppm/C (was 48.9) against 80, and the
+  worst VREF after trim -0.135 %.
+
+## Error amplifier layout: metal3 near the MIM and labels off their metal
+- Seen: signoff's DRC of the first drawing: Magic's capm.11 (MIM cap to unrelated metal3 under
+  1.34 um) where the bottom plates were joined by metal3 tabs at their left edge, and met3.2
+  between two VDD stubs 0.18 um apart. Then LVS: OUT and NB had no net in the layout.
+- Cause: Magic takes metal3 beside the cap as unrelated even when it touches the bottom plate; the
+  OUT and NB trunks are as short as one track, and their labels sat beside the metal.
+- Fix: the bottom plates joined through the generator's own metal4 strip at their right edge,
+  stubs of one net kept apart as those of two nets, and each label on its trunk's via.
+
+## Trim out of reach with the poly sheets apart
+- Seen: `python3 -m eistrim.spread --rng 0 --case drawn --case apart_high --case apart_low --corner tt`
+  on the first circuit (commit 6b24229 with eistrim/spread.py added; f = 0.5 of R4 in
+  res_generic_po, trim string in res_generic_po), RNG 0, tt.
+  With res_high_po at +10.5 % and res_generic_po at -7.5 % (3 sigma each, apart) the middle of the
+  codes read -3.48 % on nominal devices and code 31 only -0.53 %, so no code reached 0.8 V; 27 of
+  the 31 searches failed (nominal devices and the 30 mismatch samples). The opposite pair read
+  +4.23 % and trimmed at code 2 on nominal devices; two of its samples sat more than 5 % high
+  untrimmed. With both sheets drawn for each of the 30 samples the middle spread +0.24 +- 3.62 %
+  (3 sigma) and every search passed.
+- Cause: the ratio R4/R1 follows the ratio of the two sheets by the generic share f, so with the
+  sheets apart VTOP moves by about 7 f % (3.5 % at f = 0.5) against a reach of 3.875 %, before the
+  mismatch samples (about 0.47 % sigma here) and the corners. The trim string was res_generic_po
+  while R1 is res_high_po, so a step (dR VT ln 8 / R1 at the tap) followed the same ratio and the
+  32 codes spanned 6.0 % instead of 7.6 % exactly when VREF read low (design review R3-5, R3-7).
+- Attempt 1, a series string of res_high_po units: not drawn. A high_po unit has a zero-TC head of
+  346 ohm um / (w + 0.16), 220 ohm at w = 1.41 um and 59 ohm at the widest 5.73 um, against steps
+  of 40 to 56 ohm.
+- Attempt 2, kept for the string: the 31 graded units are res_high_po at R1's width (1.2 to 1.7
+  kohm, 4.3 to 6.1 um) and hang across one high_po section RS of 1.5 kohm in R4A, so each unit is
+  30 steps and the tap moves by one step. The twin string in R4B has TB in its unit 15, drawn as two
+  halves of two parallel units each. With f still at 0.5 this alone leaves the sheets' effect on
+  the middle of the codes.
+- Attempt 3, f = 0.33 (five R1-size units above the string, R4 95.0 kohm):
+  `python3 -m eistrim.spread --case kit --case apart_high --case apart_low --samples 0 --rng 0`
+  read -2.47 % to +3.63 % on nominal devices with the sheets apart; at slow code 0 read only
+  -0.41 %, less margin than the mismatch samples take (up to 1.2 % over 30 samples above).
+- Fix kept: f = 0.23 (six R1-size units above the string, 22.4 kohm of generic poly in eight
+  straight units a branch) and R4 97.3 kohm, which centres the codes 0.4 % under nominal at tt so
+  that the slow corner's high reading and the fast corner's low one share the reach. The same dev
+  run at R4 97.2 kohm read -2.16 % to +2.25 % with the sheets apart at all three corners, code 31
+  at least +1.40 % and code 0 at most -1.72 %. In the recorded `make spread` at commit 182825b (doc/spread.md),
+  every one of its 618 searches found a code: with the sheets apart and the mismatch samples, code
+  31 read at least +0.59 % (fast) and code 0 at most -1.00 % (slow), and with both sheets drawn for
+  each sample the middle spread -0.21 +- 2.12 % (3 sigma) at tt.
+  Cost: `tc` at nominal devices moved from 19.2 / 17.8 / 17.5 ppm/C (tt / slow / fast) to 20.0 /
+  21.0 / 20.2, and the divider's taps had to follow the zero-slope VTOP (next entry).
+
+## Zero-slope VTOP moved with the generic share
+- Seen: `signoff sim signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0` after f went from
+  0.5 to 0.33 at R4 95.0 kohm: 34.7 ppm/C, and a quadratic fit of the sweep gave a linear residue of
+  -20.5 uV/C at VREF.
+- Cause: R4/R1 rises by about f x 378 ppm/K, which adds slope at the middle of the range as well
+  as curvature; less f took about 31 uV/K from VTOP.
+- Fix: the zero-slope VTOP found again from that residue (one step, 3.0 mV of VTOP, adds 10 uV/C),
+  twice: 1.2150 V at f = 0.34, then 1.2204 V at f = 0.23 (residue -14.0 uV/C at VREF). The divider
+  generator now picks the shortest equal-unit string with both taps within 0.01 % of 0.8 / V_t and
+  1.0 / V_t (238 units, taps 156 and 195). `signoff sim ... tc --corner tt --samples 0`: 20.05 /
+  20.06 ppm/C (RNG 0 / 1), linear residue -0.7 uV/C.
+
+## Drawn string units of two lengths came out alike
+- Seen: `signoff run signoff/ptat_core.toml --only drc,lvs`: LVS found RTA25 at 4.335 um in the
+  schematic and 4.4 um in the layout, and RTA5 at 5.64 against 5.72 um.
+- Cause: Magic's device generator names each cell by a short hash of its parameters. Lengths 4.335
+  and 4.395 um got one name, so the second unit redrew the cell that the first already used.
+- Fix: layout/ptat_core.tcl renames each generated cell after its device at once. LVS then matched.
+
+## Idle current read inside the start-up settling
+- Seen: the review of the first whole circuit. `iq` averaged the supply current over 250 to 300 us,
+  while `startup` settles at 276 to 310 us from the same 10 us ramp.
+- Cause: the window was set before the start-up's settling time was known, and nothing in the deck
+  showed that the circuit had settled.
+- Fix: the mean over 600 to 700 us, and no figure unless VREF moved by less than 0.1 % and the
+  current by less than 1 % between the two halves of the window. Every measure is preset to a value
+  that those checks refuse. `signoff sim signoff/eistrim.toml iq --corner tt --at rng=0` gives
+  127.2 uA, as before, with VREF and the current equal to five digits over the window.
+
+## Start-up bench could print the first run's settling time
+- Seen: reading `benches/startup.sp`. Its two runs (10 us ramp, then all-zero state) share the name
+  of the settling measure, and a failed `meas` keeps the earlier value, so a second run that never
+  crossed would have printed the first run's time.
+- Fix: each run presets the measure in its own plot to -1 and refuses it unless the last crossing
+  lies inside the run with 100 us of settled VREF after it. A refused run echoes an error line, which
+  voids it. `signoff sim signoff/eistrim.toml startup --corner tt --at rng=0` gives 275.9 us from
+  the ramp and 268.4 us from the all-zero state, and `--corner slow --at rng=1` gives 309.6 and
+  301.5 us.
+
+## Error amplifier tail at the edge of saturation at the fast corner
+- Seen: the new headroom row, `signoff sim signoff/eistrim.toml headroom --corner tt,slow,fast`. The
+  least VDS - VDSAT over the error amplifier and the follower is 118.8 mV at tt and 124.2 / 190.4 mV
+  at slow (RNG 0 / 1), but -3.7 mV at fast at both RNG, at one tail device of the error amplifier
+  (VDS 205.2 mV, VDSAT 208.9 mV). The follower keeps at least 124 mV at all three corners.
+- Cause: the tail (nfet_01v8, 2/4 um, 1.75 uA) sits under a pair whose source follows the sense taps
+  down at 125 C, while its VDSAT rises with temperature.
+- Fix: the error amplifier's pair at 180/5 um (the same area, W/L 36), whose lower VGS leaves the
+  tail about 80 mV more (entry "Error amplifier: the tail out of saturation at the fast corner").
+
+## Zero-slope VTOP moved again with the Miller amplifier
+- Seen: `signoff sim signoff/eistrim.toml tc --corner tt` on the merged circuit (the mended core
+  with f = 0.23 and V_t = 1.2204 V, the cascode Miller amplifier): 22.65 / 22.71 ppm/C (RNG 0 / 1),
+  where the core alone had given 20.05 with the old amplifier. A quadratic fit of the sweep gave a
+  linear residue of +6.1 uV/C at VREF (+9.4 uV/C at VTOP) and a curvature of -3.6e-7 V/C2.
+- Cause: V_t had been found with the old amplifier, whose input offset drifted by about 140 uV over
+  the range (entry "Error amplifier: cascode Miller compensation kept").
+- Fix: V_t = 1.2176 V (one trim step, 3.0 mV of VTOP, adds 10 uV/C at VTOP, so the slope vanishes
+  2.8 mV lower), range divider at 207 units with taps 136 and 170 (scripts/rng_div.py).
+  `signoff sim signoff/eistrim.toml tc --corner tt --samples 0` with the core and the amplifier
+  extracted: 19.28 / 19.17 ppm/C at code 16.
