@@ -117,3 +117,46 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ptat_core.gds doc/ptat_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ea.gds doc/ea_layout.png
+
+# ---- datasheet plots ----
+# signoff's runs behind the datasheet's curves, one after the other with 2 runs at once, then the
+# plots (matplotlib) into doc/plot_*.png. Each run folder keeps its command and commit in run.txt
+# for the caption.
+PLOTS := $(BUILD)/plots
+PLOT_JOBS := 2
+PLOT_CORNERS_tc := tt,slow,fast
+PLOT_CORNERS_trim := tt
+PLOT_CORNERS_psrr := tt
+PLOT_CORNERS_noise := tt,slow
+PLOT_CORNERS_startup := tt
+PLOT_BENCHES := tc trim psrr noise startup
+PLOT_INPUTS := signoff/eistrim.toml signoff/eistrim.limits.toml $(wildcard spice/*.spice benches/*.sp eistrim/*.py) \
+  $(NETLISTS) $(BUILD)/trim_dec/trim_dec.spice $(BUILD)/layout/ptat_core.gds $(BUILD)/layout/ea.gds
+COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with uncommitted changes')
+
+.PHONY: plots plot-model-sweep
+plots: $(PLOT_BENCHES:%=doc/plot_%.png) layout-png plot-model-sweep
+
+# the runs one at a time (each takes PLOT_JOBS cores)
+$(PLOTS)/trim/run.txt: | $(PLOTS)/tc/run.txt
+$(PLOTS)/psrr/run.txt: | $(PLOTS)/trim/run.txt
+$(PLOTS)/noise/run.txt: | $(PLOTS)/psrr/run.txt
+$(PLOTS)/startup/run.txt: | $(PLOTS)/noise/run.txt
+
+$(PLOTS)/%/run.txt: $(PLOT_INPUTS)
+	rm -rf $(PLOTS)/$*; mkdir -p $(PLOTS)
+	signoff sim signoff/eistrim.toml $* --corner $(PLOT_CORNERS_$*) --samples 0 -j $(PLOT_JOBS) --out $(PLOTS)/$*
+	printf '%s\n%s\n' "signoff sim signoff/eistrim.toml $* --corner $(PLOT_CORNERS_$*) --samples 0 -j $(PLOT_JOBS) --out $(PLOTS)/$*" \
+	  "$(COMMIT)" > $@
+
+doc/plot_%.png: $(PLOTS)/%/run.txt scripts/plots.py
+	$(PYTHON) scripts/plots.py $* $(PLOTS)/$* $@
+
+# The model's code x temperature sweep comes from its own target; until that target exists this
+# step fails, and so does make plots.
+plot-model-sweep:
+	@$(MAKE) --no-print-directory -n model-sweep > /dev/null 2>&1 || { echo "plots: no make model-sweep target yet, so no doc/plot_model_sweep.png"; exit 1; }
+	$(MAKE) --no-print-directory model-sweep
+	@test -s $(BUILD)/model/sweep.csv || { echo "plots: make model-sweep wrote no $(BUILD)/model/sweep.csv"; exit 1; }
+	printf '%s\n%s\n' "make model-sweep" "$(COMMIT)" > $(BUILD)/model/run.txt
+	$(PYTHON) scripts/plots.py model-sweep $(BUILD)/model/sweep.csv doc/plot_model_sweep.png

@@ -40,6 +40,7 @@ if lvl_err < 0.05
 end
 echo "operating point: VREF $&vref_op V"
 noise v(vref) vsupply dec 20 10 100k
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 if $level_ok = 1

@@ -43,6 +43,7 @@ if lvl_err < 0.05
 end
 echo "operating point: VREF $&vref_op V"
 ac dec 20 100 1meg
+wrdata psrr_ac.txt vdb(vdd) vdb(vref) vdb(xdut.vtop)
 meas ac m_vdd find vdb(vdd) at=10k
 meas ac m_vref find vdb(vref) at=10k
 meas ac m_vtop find vdb(xdut.vtop) at=10k

@@ -38,9 +38,10 @@ while runs < 2
     reset
   end
   * steps of at most 1 us after the edges: the same settling time to 0.3 us as 50 ns steps, 8 x faster
-  save vref @r.xdut.xcore.xstart.xrinj.rhead[i]
+  save vdd vref @r.xdut.xcore.xstart.xrinj.rhead[i]
   if runs = 0
     tran 50n 1m 0 1u
+    wrdata startup_ramp.txt v(vdd) v(vref)
   else
     tran 50n 1m 0 1u uic
   end

@@ -1,0 +1,260 @@
+# Eistrim bandgap reference: datasheet (first draft)
+
+Eistrim is a buffered, curvature-corrected bandgap voltage reference for SKY130 (sky130A), made for
+the column ADCs of an image sensor. It gives 0.8 V or 1.0 V at pin VREF, set by pin RNG, into an ADC
+reference load of up to 100 uA and 20 pF. It runs from a 1.7 to 1.98 V supply over -40 to 125 C,
+and after one trim at 27 C its output moves by at most 30 ppm/C over that range. Five static pins
+hold the trim code found at test.
+
+Inside, a Kuijk core of pnp_05v5 devices at an 8:1 emitter ratio sets VTOP = VEB1 + (R4/R1) VT ln 8,
+about 1.22 V. A res_generic_po share of R4 (23 % of it) makes R4/R1 rise with temperature against
+the curvature of VEB. A two-stage Miller error amplifier holds the core, and a start-up injector
+brings it up from zero. A resistor divider takes 0.8 V or 1.0 V from VTOP, a 1 Mohm, 40 pF filter
+(about 4 kHz) follows it, and a two-stage follower drives VREF. The trim moves the error amplifier's
+sense tap along a graded resistor string in one branch of the core, so it scales only the PTAT
+term.
+
+Every figure here names its source: a run of the sign-off command `signoff` (its configuration,
+corners and commit), the schematic or the extracted layout, or the model. "tt" is the typical
+corner (tt devices, 1.8 V, 27 C). "slow" is ss devices, 1.7 V, -40 C with high resistors and
+capacitors, and "fast" is ff devices, 1.98 V, 125 C with low ones. In every transistor run quoted
+here the PTAT core and the error amplifier are extracted from their layouts and the other blocks
+are schematics.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD | supply | 1.7 to 1.98 V |
+| VSS | ground | the only ground, also the substrate and the pnp collectors |
+| RNG | input, static | 0 selects VREF = 0.8 V, 1 selects VREF = 1.0 V |
+| TRIM4..TRIM0 | inputs, static | trim code 0 to 31, binary, TRIM4 the most significant bit; code 15 is the middle |
+| VREF | output | the buffered reference |
+
+RNG and the trim pins are CMOS levels of VDD and must be held static while the reference is in use.
+The benches drive them through 1 kohm.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Supply VDD | 1.7 | 1.98 | V |
+| Temperature | -40 | 125 | C |
+| Load current at VREF (sourced) | 0 | 100 | uA |
+| Load capacitance at VREF | | 20 | pF |
+
+The follower's stability is shown with 20 pF at VREF at 0 and 100 uA. No other load capacitance
+has been run.
+
+## Summary of figures
+
+| Parameter | tt, RNG 0 / RNG 1 | Worst over tt, slow and fast | Limit |
+|---|---|---|---|
+| Temperature coefficient after trim, box, -40 to 125 C | 19.23 / 19.12 ppm/C | 20.51 ppm/C (slow, RNG 0) | 30 ppm/C max |
+| VREF at 27 C after trim | -0.025 / -0.021 % | -0.117 % (fast, RNG 0) | +-0.3 % |
+| PSRR at 10 kHz | 47.1 / 47.0 dB | 46.1 dB (slow, RNG 1) | 40 dB min |
+| Output noise, 10 Hz to 100 kHz | 55.7 / 68.6 uVrms | 68.6 uVrms (tt, RNG 1; tt and slow run) | 150 uVrms max |
+| Load regulation, 0 to 100 uA | 0.395 / 0.397 mV | 0.641 mV (fast, RNG 0) | 1 mV max |
+| Supply current, load excluded | 131.7 / 132.5 uA | tt only | 250 uA max |
+| Start-up, 10 us supply ramp, to 0.1 % | 269.0 / 271.8 us | 297.0 us (slow, RNG 1) | 500 us max |
+| Untrimmed VREF, 3 sigma (poly sheets drawn apart, RNG 0) | +0.08 +- 1.65 % | | trim reach +-3.75 % |
+
+These come from the whole `signoff run` of the README's results (see "Specification rows"), except
+the untrimmed spread, which comes from `make spread` ("Untrimmed spread").
+
+## Trim
+
+The trim is done once, at 27 C, for the RNG setting that the part will use. Each code step is about
+0.244 % of VREF, and codes 0 and 31 sit at about -3.78 % and +3.79 % of the middle (the mean of codes
+15 and 16), so any untrimmed error within about +-3.9 % is brought within half a step. A code found
+for one RNG setting is not guaranteed for the other. In the tt run both settings chose code 16, at
+slow both chose 14.
+
+The search is the one in `eistrim/search.py`, the same one that the `tc` bench runs. It tries the
+bits from the most significant down, so it measures at most 6 codes, and it picks the code whose
+VREF lies nearest the target. It refuses a VREF that does not rise with the code, and a target
+more than half a step beyond either end. On a tester it is used with a function that applies a
+code to TRIM4..TRIM0 and returns the measured VREF, for example:
+
+```python
+from eistrim.search import search
+
+def measure(code):
+    tester.set_pins(trim=code)        # TRIM4..TRIM0, held static
+    return tester.measure_vref()      # volts at 27 C, with the application's load
+
+result = search(measure, 0.8)         # 1.0 V for RNG = 1
+print(result.code, result.volts)
+```
+
+The code found is then fixed on the static pins, for example by straps or by a register that the
+host writes at power-up. The part has no memory of its own for the code.
+
+![VREF of the 32 trim codes at 27 C](plot_trim.png)
+
+*Figure 1. VREF of every trim code at 27 C, typical corner, both RNG settings, against the ideal
+0.25 % a step. Run: `signoff sim signoff/eistrim.toml trim --corner tt --samples 0 -j 2 --out
+build/plots/trim` (`make plots`), commit COMMIT_PLOTS.*
+
+The real-number model sweeps every code over temperature (`make model-sweep`). Its plot,
+`plot_model_sweep.png`, is made by `make plots` once that target exists, and is not in this
+draft.
+
+## Temperature behaviour
+
+![VREF after trim against temperature](plot_tc.png)
+
+*Figure 2. VREF after the 27 C trim against temperature, nominal devices, each corner with its own
+code. Run: `signoff sim signoff/eistrim.toml tc --corner tt,slow,fast --samples 0 -j 2 --out
+build/plots/tc` (`make plots`), commit COMMIT_PLOTS.*
+
+The curve is the bow left by the resistor-ratio correction, which cancels only part of the VEB
+curvature at a generic-poly share of 23 % (a larger share would leave the trim without reach when
+the two poly sheets vary apart). The box method takes the spread of VREF over the range against the
+27 C value. The result of 19 to 21 ppm/C meets the specification's 30 ppm/C and misses its stretch
+goal of 12 ppm/C.
+
+Over 30 mismatch samples at tt, each with its own code, the worst temperature coefficient is
+47.0 ppm/C (RNG 0, sample 27) against 80 ppm/C. After trim, the offsets of the two amplifiers
+become slope.
+
+## Supply rejection
+
+![PSRR against frequency](plot_psrr.png)
+
+*Figure 3. Supply rejection at VREF and at the core's top VTOP against frequency, code 15,
+100 uA and 20 pF at VREF, typical corner. Run: `signoff sim signoff/eistrim.toml psrr --corner tt
+--samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit COMMIT_PLOTS.*
+
+| Frequency | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|---|
+| PSRR at VREF, RNG 0 (dB) | 75.0 | 63.6 | 47.1 | 27.9 | 8.0 |
+| PSRR at VREF, RNG 1 (dB) | 73.8 | 63.1 | 47.0 | 28.1 | 8.1 |
+
+The ripple paths through the core and through the follower add in phase, so VREF rejects less
+than VTOP (52.3 dB at 10 kHz). Above a few hundred kHz the rejection is low, and a supply with
+ripple there needs filtering outside the part.
+
+## Noise
+
+![Output noise density](plot_noise.png)
+
+*Figure 4. Output noise density at VREF, code 15, 100 uA and 20 pF, at tt and slow. Run: `signoff
+sim signoff/eistrim.toml noise --corner tt,slow --samples 0 -j 2 --out build/plots/noise` (`make
+plots`), commit COMMIT_PLOTS.*
+
+| Frequency | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz |
+|---|---|---|---|---|---|
+| tt, RNG 0 (nV/sqrt(Hz)) | 5919 | 1893 | 681 | 163 | 40 |
+| tt, RNG 1 (nV/sqrt(Hz)) | 7392 | 2363 | 845 | 198 | 41 |
+
+The noise is flicker noise of the core and the error amplifier for most of the band, cut above
+the filter's 4 kHz. Integrated from 10 Hz to 100 kHz it is 55.7 uVrms at RNG 0 and 68.6 uVrms at
+RNG 1 (tt), against 150 uVrms. These figures come from ngspice's `.noise` analysis.
+
+## Start-up
+
+![Start-up on a 10 us supply ramp](plot_startup.png)
+
+*Figure 5. VDD and VREF against time on a 10 us supply ramp, untrimmed code 15, 100 uA and 20 pF,
+typical corner. Run: `signoff sim signoff/eistrim.toml startup --corner tt --samples 0 -j 2 --out
+build/plots/startup` (`make plots`), commit COMMIT_PLOTS.*
+
+From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.0 us
+(RNG 0) and 271.8 us (RNG 1) at tt, and 297.0 us at worst (slow, RNG 1). The filter's time constant
+(about 40 us) sets most of this. The start-up injector lets go once the core conducts, and carries
+21.3 pA at most at the end of the run (fast, RNG 0). Start-up from 1 ms and 10 ms ramps, and with
+3 sigma of error-amplifier offset at slow, was run once outside the sign-off run and met
+(`doc/crossings.md`).
+
+## Untrimmed spread
+
+Before trim, VREF at 27 C is +0.08 +- 1.65 % (mean and 3 sigma over 30 mismatch samples at tt,
+RNG 0). This is the case `drawn` of `make spread` on the schematic at commit 68f53e5
+(`doc/spread.md`), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and the
+res_high_po head (2.5 %) apart for each sample, since the kit's own corners move the two sheets
+together and its process Monte Carlo moves neither. With each sheet held 3 sigma off and opposite
+to the other at each corner, the middle code lands between -2.77 % and +3.58 %, and every one of
+the 309 trim searches of that run found a code within half a step of the nominal level.
+
+## Area
+
+| Cell | Area | Source |
+|---|---|---|
+| ptat_core (drawn) | 49,696 um2 | `CELL.area_um2` printed by signoff in the whole run of the README's results |
+| ea (drawn) | 24,516 um2 | the same |
+| follower | about 10,000 um2 | estimate |
+| lpf | about 17,000 um2 | estimate |
+| rng_div | about 3,000 um2 | estimate |
+| startup, bias, trim_mux | about 1,200 um2 together | estimate |
+| trim_dec | about 200 um2 of standard cells | Yosys cell area, before placement |
+| Whole reference | about 105,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
+
+The estimates are not layout. Each is the sum of the device areas in the block's schematic netlist
+(MOS gate width by length plus source and drain strips, resistor bodies, MIM plates), times 3, the
+ratio of the drawn error amplifier to its own device area (24,516 against 8,342 um2). The drawn
+PTAT core came out at 14 times its device area, because of its pnp ring of dummies, its many short
+resistor units and their dummies, so blocks of short resistor units (rng_div, 207 units) may come
+out well above their estimate.
+
+![PTAT core layout](ptat_core_layout.png)
+
+*Figure 6. The PTAT core as drawn (`make layout-png`, from the GDS that Magic writes from
+`layout/ptat_core.tcl`).*
+
+![Error amplifier layout](ea_layout.png)
+
+*Figure 7. The error amplifier as drawn (`make layout-png`, from `layout/ea.tcl`).*
+
+## Specification rows
+
+Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
+clean clone of commit 849e219 (the README's results table), unless the row says otherwise. The
+`eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
+layouts and every other block as its schematic. Where a row's figure has two parts they are
+RNG 0 / RNG 1 at tt; the worst is over every corner the row names and both RNG settings.
+
+| Row | Limit | Figure at tt | Worst (where) | Corners | Source |
+|---|---|---|---|---|---|
+| vref_trim_typ | +-0.3 % | -0.025 / -0.021 % (code 16) | | tt | transistors, `tc` |
+| vref_trim | +-0.3 % | -0.025 / -0.021 % | -0.117 % (fast, RNG 0) | tt, slow, fast | transistors, `tc` |
+| tc | 30 ppm/C max | 19.23 / 19.12 | 20.51 (slow, RNG 0) | tt, slow, fast | transistors, `tc` |
+| tc_mismatch | 80 ppm/C max | | 47.0 (RNG 0, sample 27) | tt, 30 samples | transistors, `tc` |
+| vref_trim_mismatch | +-0.3 % | | -0.117 % (RNG 1, sample 24) | tt, 30 samples | transistors, `tc` |
+| psrr | 40 dB min | 47.1 / 47.0 | 46.1 (slow, RNG 1) | tt, slow, fast | transistors, `psrr` |
+| noise | 150 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` (.noise) |
+| load_regulation | 1 mV max | 0.395 / 0.397 | 0.641 (fast, RNG 0) | tt, slow, fast | transistors, `loadreg` |
+| supply_current | 250 uA max | 131.7 / 132.5 | | tt | transistors, `iq` |
+| ea_offset_sigma | 0.4 mV max | 0.335 | | tt, 30 samples | transistors, `ea_vos` |
+| ea_phase_margin | 45 deg min | 63.1 | 56.2 (fast) | tt, slow, fast | transistors, `ea_stab` |
+| follower_phase_margin | 45 deg min | 64.9 / 71.3 (0 / 100 uA) | 55.7 (fast, 0 uA) | tt, slow, fast | transistors, `fol_stab` |
+| startup_settle | 500 us max | 269.0 / 271.8 | 297.0 (slow, RNG 1) | tt, slow, fast | transistors, `startup` |
+| startup_level | +-5 % | -0.27 / -0.27 % | -0.74 % (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
+| trim_step_min | 0.2 % min | 0.2440 / 0.2439 | 0.2439 (tt) | tt, slow, fast | transistors, `trim` |
+| trim_step_max | 0.3 % max | 0.2445 / 0.2444 | 0.2459 (fast) | tt, slow, fast | transistors, `trim` |
+| trim_reach_low | -3.75 % max | -3.784 / -3.783 | -3.783 (tt) | tt, slow, fast | transistors, `trim` |
+| trim_reach_high | +3.75 % min | +3.787 / +3.786 | +3.784 (slow) | tt, slow, fast | transistors, `trim` |
+| tc_stretch (stretch) | 12 ppm/C max | 19.23 / 19.12, missed | 20.51 (slow), missed | tt, slow, fast | transistors, `tc` |
+| noise_stretch (stretch) | 90 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` |
+| model_agreement | 1 mV max | not yet run | not yet run | tt, slow, fast | model against transistors |
+| logic_bench | 0 failures | not yet run | | tt | decoder model, Icarus |
+| logic_reset | 0 unknown outputs | not yet run | | tt | decoder, Icarus |
+| flow_violations | 0 | not yet run | | one flow run | decoder, OpenROAD flow |
+| flow_setup_slack | 0 ns min | not yet run | | slow and fast timing | decoder, OpenROAD flow |
+| flow_hold_slack | 0 ns min | not yet run | | slow and fast timing | decoder, OpenROAD flow |
+| ptat_core: tc | 30 ppm/C max | 19.24 / 19.13 | 20.51 (slow, RNG 0) | tt, slow, fast | `ptat_core` configuration, core extracted, the rest schematic |
+| ea: ea_phase_margin | 45 deg min | 63.6 | 56.7 (fast) | tt, slow, fast | `ea` configuration, amplifier extracted, the rest schematic |
+
+The project adds rows of its own to the `eistrim` configuration, from the same run:
+
+| Row | Limit | Figure | Corners | Source |
+|---|---|---|---|---|
+| trim_switch_ron | 20 kohm max | 9.57 kohm (slow); 2.37 at fast | tt, slow, fast | transistors, `trim_mux_ron` |
+| startup_hold_margin | 5 mV min | 21.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
+| startup_hold_margin_mismatch | 5 mV min | 28.2 mV least | tt, 30 samples | transistors, `startup_hold` |
+| startup_injector_off | 1 nA max | 21.3 pA (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
+| amplifier_headroom | 50 mV min | 78.4 mV (fast, RNG 0) | tt, slow, fast | transistors, `headroom` |
+| follower_offset_sigma | 1 mV max | 0.600 / 0.598 mV | tt, 30 samples | transistors, `fol_vos` |
+
+The model's agreement with the transistors and the decoder's bench, reset test and flow are not
+built yet, and stand on `signoff/pending`.
