@@ -155,7 +155,7 @@ Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2
     make crossings        # every block's shortest bench at seven corner crossings, doc/crossings.md
     make startup-ramps    # start-up from 1 ms and 10 ms ramps and with 3 sigma of offset, doc/crossings.md
     make spread           # both poly sheets drawn apart with the mismatch samples, doc/spread.md
-    make plots            # the datasheet's curves, doc/plot_*.png and doc/datasheet.md; needs matplotlib
+    make plots            # the datasheet's curves into doc/plot_*.png; needs matplotlib
 
 ## Layout of the repository
 
