@@ -3,15 +3,11 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import textwrap
 from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 LEVELS = {0: 0.8, 1: 1.0}
 CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -64,9 +60,12 @@ def read_csv(path, columns):
         for number, row in enumerate(reader, start=2):
             for name in columns:
                 try:
-                    table[name].append(float(row[name]))
+                    value = float(row[name])
                 except (TypeError, ValueError):
-                    raise PlotError(f"{path}, line {number}: {name} is {row[name]!r}, not a number") from None
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise PlotError(f"{path}, line {number}: {name} is {row[name]!r}, not a number")
+                table[name].append(value)
     if not table[columns[0]]:
         raise PlotError(f"{path}: no rows")
     return table
@@ -84,7 +83,9 @@ def read_wrdata(path, count):
         try:
             fields = [float(field) for field in line.split()]
         except ValueError:
-            raise PlotError(f"{path}, line {number}: not a line of numbers: {line.strip()!r}") from None
+            fields = [math.nan]
+        if not all(math.isfinite(field) for field in fields):
+            raise PlotError(f"{path}, line {number}: not a line of numbers: {line.strip()!r}")
         if len(fields) != 2 * count:
             raise PlotError(f"{path}, line {number}: {len(fields)} numbers, not {2 * count}")
         scale.append(fields[0])
@@ -108,8 +109,18 @@ def printed(run_folder, name, index=0):
 
 # ---- the figure ----
 
+def pyplot():
+    """matplotlib, loaded only to draw, so that the readers above work without it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
+
+
 def figure(title):
-    plot, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    plot, axes = pyplot().subplots(figsize=(8, 5), dpi=100)
     axes.set_title(title, fontsize=11)
     axes.grid(True, which="both", alpha=0.3)
     return plot, axes
@@ -126,7 +137,7 @@ def save(plot, png, sources):
     plot.text(0.01, 0.01, text, fontsize=7, family="monospace", va="bottom", ha="left")
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     plot.savefig(png, dpi=100)
-    plt.close(plot)
+    pyplot().close(plot)
 
 
 def label(corner, rng):
@@ -219,16 +230,22 @@ def plot_startup(folder, png):
 def plot_model_sweep(path, png):
     """The model's VREF over code and temperature (build/model/sweep.csv of make model-sweep).
 
-    Columns code, temp_c and vref_v, and rng where both settings are in the file.
+    Columns code, temp_c and vref_v, and rng where both settings are in the file. A file of several
+    corners is refused, since the plot has no room for them.
     """
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no {path}: run make model-sweep first (the model's code x temperature sweep)")
     with open(path, newline="") as stream:
-        fields = csv.DictReader(stream).fieldnames or []
+        reader = csv.DictReader(stream)
+        fields = reader.fieldnames or []
+        corners = {row.get("corner") for row in reader} if "corner" in fields else set()
+    if len(corners) > 1:
+        raise PlotError(f"{path} holds the corners {', '.join(sorted(map(str, corners)))}; the plot takes one")
     columns = ["code", "temp_c", "vref_v"] + (["rng"] if "rng" in fields else [])
     table = read_csv(path, columns)
     settings = sorted(set(table["rng"])) if "rng" in table else [None]
+    plt = pyplot()
     plot, axes = plt.subplots(1, len(settings), figsize=(8, 5), dpi=100, squeeze=False)
     for axis, setting in zip(axes[0], settings):
         rows = [index for index in range(len(table["code"])) if setting is None or table["rng"][index] == setting]
@@ -236,7 +253,8 @@ def plot_model_sweep(path, png):
             points = sorted((table["temp_c"][index], table["vref_v"][index]) for index in rows if table["code"][index] == code)
             axis.plot([point[0] for point in points], [point[1] for point in points], linewidth=0.8,
                       color=plt.cm.viridis(code / 31))
-        axis.set_title("model, all codes" + ("" if setting is None else f", RNG {setting:.0f}"), fontsize=10)
+        where = "".join(f", {corner}" for corner in corners) + ("" if setting is None else f", RNG {setting:.0f}")
+        axis.set_title(f"model, all codes{where}", fontsize=10)
         axis.set_xlabel("temperature (C)")
         axis.set_ylabel("VREF (V)")
         axis.grid(True, alpha=0.3)

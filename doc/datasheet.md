@@ -3,8 +3,8 @@
 Eistrim is a buffered, curvature-corrected bandgap voltage reference for SKY130 (sky130A), made for
 the column ADCs of an image sensor. It gives 0.8 V or 1.0 V at pin VREF, set by pin RNG, into an ADC
 reference load of up to 100 uA and 20 pF. It runs from a 1.7 to 1.98 V supply over -40 to 125 C,
-and after one trim at 27 C its output moves by at most 30 ppm/C over that range. Five static pins
-hold the trim code found at test.
+and after one trim at 27 C its temperature coefficient is at most 30 ppm/C over that range (20.5
+ppm/C at worst in simulation). Five static pins hold the trim code found at test.
 
 Inside, a Kuijk core of pnp_05v5 devices at an 8:1 emitter ratio sets VTOP = VEB1 + (R4/R1) VT ln 8,
 about 1.22 V. A res_generic_po share of R4 (23 % of it) makes R4/R1 rise with temperature against
@@ -18,8 +18,8 @@ Every figure here names its source: a run of the sign-off command `signoff` (its
 corners and commit), the schematic or the extracted layout, or the model. "tt" is the typical
 corner (tt devices, 1.8 V, 27 C). "slow" is ss devices, 1.7 V, -40 C with high resistors and
 capacitors, and "fast" is ff devices, 1.98 V, 125 C with low ones. In every transistor run quoted
-here the PTAT core and the error amplifier are extracted from their layouts and the other blocks
-are schematics.
+here, except the untrimmed spread, the PTAT core and the error amplifier are extracted from their
+layouts and the other blocks are schematics.
 
 ## Pins
 
@@ -28,7 +28,7 @@ are schematics.
 | VDD | supply | 1.7 to 1.98 V |
 | VSS | ground | the only ground, also the substrate and the pnp collectors |
 | RNG | input, static | 0 selects VREF = 0.8 V, 1 selects VREF = 1.0 V |
-| TRIM4..TRIM0 | inputs, static | trim code 0 to 31, binary, TRIM4 the most significant bit; code 15 is the middle |
+| TRIM4..TRIM0 | inputs, static | trim code 0 to 31, binary, TRIM4 the most significant bit (codes 15 and 16 lie either side of the middle) |
 | VREF | output | the buffered reference |
 
 RNG and the trim pins are CMOS levels of VDD and must be held static while the reference is in use.
@@ -53,11 +53,11 @@ has been run.
 | Temperature coefficient after trim, box, -40 to 125 C | 19.23 / 19.12 ppm/C | 20.51 ppm/C (slow, RNG 0) | 30 ppm/C max |
 | VREF at 27 C after trim | -0.025 / -0.021 % | -0.117 % (fast, RNG 0) | +-0.3 % |
 | PSRR at 10 kHz | 47.1 / 47.0 dB | 46.1 dB (slow, RNG 1) | 40 dB min |
-| Output noise, 10 Hz to 100 kHz | 55.7 / 68.6 uVrms | 68.6 uVrms (tt, RNG 1; tt and slow run) | 150 uVrms max |
+| Output noise, 10 Hz to 100 kHz | 55.7 / 68.6 uVrms | 68.6 uVrms (tt, RNG 1, of tt and slow) | 150 uVrms max |
 | Load regulation, 0 to 100 uA | 0.395 / 0.397 mV | 0.641 mV (fast, RNG 0) | 1 mV max |
 | Supply current, load excluded | 131.7 / 132.5 uA | tt only | 250 uA max |
 | Start-up, 10 us supply ramp, to 0.1 % | 269.0 / 271.8 us | 297.0 us (slow, RNG 1) | 500 us max |
-| Untrimmed VREF, 3 sigma (poly sheets drawn apart, RNG 0) | +0.08 +- 1.65 % | | trim reach +-3.75 % |
+| Untrimmed VREF at 27 C, mean and 3 sigma (RNG 0) | +0.08 +- 1.65 % | | none (the trim reaches -3.78 / +3.79 %) |
 
 These come from the whole `signoff run` of the README's results (see "Specification rows"), except
 the untrimmed spread, which comes from `make spread` ("Untrimmed spread").
@@ -67,8 +67,8 @@ the untrimmed spread, which comes from `make spread` ("Untrimmed spread").
 The trim is done once, at 27 C, for the RNG setting that the part will use. Each code step is about
 0.244 % of VREF, and codes 0 and 31 sit at about -3.78 % and +3.79 % of the middle (the mean of codes
 15 and 16), so any untrimmed error within about +-3.9 % is brought within half a step. A code found
-for one RNG setting is not guaranteed for the other. In the tt run both settings chose code 16, at
-slow both chose 14.
+for one RNG setting is not guaranteed for the other, although in the runs of Figure 2 both settings
+chose the same code at each corner (16 at tt and fast, 14 at slow).
 
 The search is the one in `eistrim/search.py`, the same one that the `tc` bench runs. It tries the
 bits from the most significant down, so it measures at most 6 codes, and it picks the code whose
@@ -94,7 +94,7 @@ host writes at power-up. The part has no memory of its own for the code.
 
 *Figure 1. VREF of every trim code at 27 C, typical corner, both RNG settings, against the ideal
 0.25 % a step. Run: `signoff sim signoff/eistrim.toml trim --corner tt --samples 0 -j 2 --out
-build/plots/trim` (`make plots`), commit COMMIT_PLOTS.*
+build/plots/trim` (`make plots`), commit b3514a0.*
 
 The real-number model sweeps every code over temperature (`make model-sweep`). Its plot,
 `plot_model_sweep.png`, is made by `make plots` once that target exists, and is not in this
@@ -106,7 +106,7 @@ draft.
 
 *Figure 2. VREF after the 27 C trim against temperature, nominal devices, each corner with its own
 code. Run: `signoff sim signoff/eistrim.toml tc --corner tt,slow,fast --samples 0 -j 2 --out
-build/plots/tc` (`make plots`), commit COMMIT_PLOTS.*
+build/plots/tc` (`make plots`), commit b3514a0.*
 
 The curve is the bow left by the resistor-ratio correction, which cancels only part of the VEB
 curvature at a generic-poly share of 23 % (a larger share would leave the trim without reach when
@@ -124,16 +124,16 @@ become slope.
 
 *Figure 3. Supply rejection at VREF and at the core's top VTOP against frequency, code 15,
 100 uA and 20 pF at VREF, typical corner. Run: `signoff sim signoff/eistrim.toml psrr --corner tt
---samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit COMMIT_PLOTS.*
+--samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit b3514a0.*
 
 | Frequency | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|---|
 | PSRR at VREF, RNG 0 (dB) | 75.0 | 63.6 | 47.1 | 27.9 | 8.0 |
 | PSRR at VREF, RNG 1 (dB) | 73.8 | 63.1 | 47.0 | 28.1 | 8.1 |
 
-The ripple paths through the core and through the follower add in phase, so VREF rejects less
-than VTOP (52.3 dB at 10 kHz). Above a few hundred kHz the rejection is low, and a supply with
-ripple there needs filtering outside the part.
+VREF rejects less than VTOP (52.3 dB at 10 kHz), because the follower adds a ripple path of its
+own. Above 100 kHz the rejection falls under 28 dB, so a supply with ripple there needs filtering
+outside the part.
 
 ## Noise
 
@@ -141,16 +141,19 @@ ripple there needs filtering outside the part.
 
 *Figure 4. Output noise density at VREF, code 15, 100 uA and 20 pF, at tt and slow. Run: `signoff
 sim signoff/eistrim.toml noise --corner tt,slow --samples 0 -j 2 --out build/plots/noise` (`make
-plots`), commit COMMIT_PLOTS.*
+plots`), commit b3514a0.*
 
 | Frequency | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz |
 |---|---|---|---|---|---|
 | tt, RNG 0 (nV/sqrt(Hz)) | 5919 | 1893 | 681 | 163 | 40 |
 | tt, RNG 1 (nV/sqrt(Hz)) | 7392 | 2363 | 845 | 198 | 41 |
+| slow, RNG 0 (nV/sqrt(Hz)) | 5978 | 1906 | 662 | 138 | 33 |
+| slow, RNG 1 (nV/sqrt(Hz)) | 7466 | 2379 | 821 | 167 | 34 |
 
-The noise is flicker noise of the core and the error amplifier for most of the band, cut above
-the filter's 4 kHz. Integrated from 10 Hz to 100 kHz it is 55.7 uVrms at RNG 0 and 68.6 uVrms at
-RNG 1 (tt), against 150 uVrms. These figures come from ngspice's `.noise` analysis.
+The density falls as 1/sqrt(f), flicker noise, over most of the band, and faster above the
+filter's corner near 4 kHz. Integrated from 10 Hz to 100 kHz it is 55.7 uVrms at RNG 0 and
+68.6 uVrms at RNG 1 at tt, and 53.3 and 65.7 uVrms at slow, against 150 uVrms. These figures come
+from ngspice's `.noise` analysis.
 
 ## Start-up
 
@@ -158,7 +161,12 @@ RNG 1 (tt), against 150 uVrms. These figures come from ngspice's `.noise` analys
 
 *Figure 5. VDD and VREF against time on a 10 us supply ramp, untrimmed code 15, 100 uA and 20 pF,
 typical corner. Run: `signoff sim signoff/eistrim.toml startup --corner tt --samples 0 -j 2 --out
-build/plots/startup` (`make plots`), commit COMMIT_PLOTS.*
+build/plots/startup` (`make plots`), commit b3514a0.*
+
+VREF starts below ground in this bench and stays there for the first 6.7 us, down to -0.56 V at
+the start. The bench's load is a constant 100 uA current source, which pulls the 20 pF down before
+the follower can source any current. A load that draws no current at 0 V would not do this, but no
+such load has been run.
 
 From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.0 us
 (RNG 0) and 271.8 us (RNG 1) at tt, and 297.0 us at worst (slow, RNG 1). The filter's time constant
@@ -174,8 +182,9 @@ RNG 0). This is the case `drawn` of `make spread` on the schematic at commit 68f
 (`doc/spread.md`), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and the
 res_high_po head (2.5 %) apart for each sample, since the kit's own corners move the two sheets
 together and its process Monte Carlo moves neither. With each sheet held 3 sigma off and opposite
-to the other at each corner, the middle code lands between -2.77 % and +3.58 %, and every one of
-the 309 trim searches of that run found a code within half a step of the nominal level.
+to the other at each corner, the middle of the trim lands between -2.77 % and +3.58 % over the
+samples, and every one of the 309 trim searches of that run found a code within half a step of the
+nominal level.
 
 ## Area
 
@@ -188,7 +197,7 @@ the 309 trim searches of that run found a code within half a step of the nominal
 | rng_div | about 3,000 um2 | estimate |
 | startup, bias, trim_mux | about 1,200 um2 together | estimate |
 | trim_dec | about 200 um2 of standard cells | Yosys cell area, before placement |
-| Whole reference | about 105,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
+| Whole reference | about 106,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
 
 The estimates are not layout. Each is the sum of the device areas in the block's schematic netlist
 (MOS gate width by length plus source and drain strips, resistor bodies, MIM plates), times 3, the
@@ -212,7 +221,7 @@ Every row below is from one whole `signoff run` of each configuration, as `.ci/r
 clean clone of commit 849e219 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
-RNG 0 / RNG 1 at tt; the worst is over every corner the row names and both RNG settings.
+RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
 
 | Row | Limit | Figure at tt | Worst (where) | Corners | Source |
 |---|---|---|---|---|---|
@@ -249,7 +258,7 @@ The project adds rows of its own to the `eistrim` configuration, from the same r
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| trim_switch_ron | 20 kohm max | 9.57 kohm (slow); 2.37 at fast | tt, slow, fast | transistors, `trim_mux_ron` |
+| trim_switch_ron | 20 kohm max | 9.57 kohm (slow), 2.37 kohm at fast | tt, slow, fast | transistors, `trim_mux_ron` |
 | startup_hold_margin | 5 mV min | 21.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
 | startup_hold_margin_mismatch | 5 mV min | 28.2 mV least | tt, 30 samples | transistors, `startup_hold` |
 | startup_injector_off | 1 nA max | 21.3 pA (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
