@@ -158,5 +158,6 @@ plot-model-sweep:
 	@$(MAKE) --no-print-directory -n model-sweep > /dev/null 2>&1 || { echo "plots: no make model-sweep target yet, so no doc/plot_model_sweep.png"; exit 1; }
 	$(MAKE) --no-print-directory model-sweep
 	@test -s $(BUILD)/model/sweep.csv || { echo "plots: make model-sweep wrote no $(BUILD)/model/sweep.csv"; exit 1; }
-	printf '%s\n%s\n' "make model-sweep" "$(COMMIT)" > $(BUILD)/model/run.txt
-	$(PYTHON) scripts/plots.py model-sweep $(BUILD)/model/sweep.csv doc/plot_model_sweep.png
+	rm -rf $(PLOTS)/model; mkdir -p $(PLOTS)/model; cp $(BUILD)/model/sweep.csv $(PLOTS)/model/
+	printf '%s\n%s\n' "make model-sweep" "$(COMMIT)" > $(PLOTS)/model/run.txt
+	$(PYTHON) scripts/plots.py model-sweep $(PLOTS)/model/sweep.csv doc/plot_model_sweep.png
