@@ -117,3 +117,12 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ptat_core.gds doc/ptat_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ea.gds doc/ea_layout.png
+
+# ---- logic ----
+# the trim decoder: Icarus bench and power-up test, then the kit's stock OpenROAD flow (about a minute)
+.PHONY: logic flow
+logic: decoder
+	signoff sim signoff/eistrim.toml logic -j 1 --out $(BUILD)/logic
+
+flow:
+	signoff sim signoff/eistrim.toml flow -j 1 --out $(BUILD)/flow
