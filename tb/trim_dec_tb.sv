@@ -16,9 +16,9 @@ module trim_dec_tb;
   localparam real RAMP_NS = 10_000.0;
   localparam int RAMP_STEPS = 100;
 
-  // The output filter settles in about 40 us, so each code gets 500 us before it is read. VREF is
-  // then averaged over 32 readings 20 us apart, because the model's noise would otherwise take a
-  // good part of the step window (0.1 % of 0.8 V is 0.8 mV).
+  // The reference filter (lpf) has a time constant near 40 us, so each code gets 500 us before it
+  // is read. VREF is then averaged over 32 readings 20 us apart, because the model's noise would
+  // otherwise take a good part of the step window, which is 0.8 mV wide at 0.8 V.
   parameter real POWER_UP_NS = 1_000_000.0;
   parameter real SETTLE_NS = 500_000.0;
   parameter int SAMPLES = 32;
