@@ -44,14 +44,18 @@ def parse_figures(text, names):
 
 
 def bench_failures(text):
-    """Failures of the self-checking bench, held against its own FAIL lines and its count of checks."""
+    """Failures of the self-checking bench, held against its own FAIL lines and its count of checks.
+    Each $error of the model (ERROR: in Icarus, which still exits 0) counts as one more."""
+    lines = text.splitlines()
+    if any(line.startswith("FATAL:") for line in lines):
+        raise LogicError("the bench stopped on $fatal")
     figures = parse_figures(text, ("checks", "failures"))
     if figures["checks"] != BENCH_CHECKS:
         raise LogicError(f"the bench made {figures['checks']} checks, not {BENCH_CHECKS}")
-    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    listed = sum(1 for line in lines if line.startswith("FAIL "))
     if listed != figures["failures"]:
         raise LogicError(f"the bench counts {figures['failures']} failures but lists {listed}")
-    return figures["failures"]
+    return figures["failures"] + sum(1 for line in lines if line.startswith("ERROR:"))
 
 
 def reset_unknowns(text):
@@ -84,7 +88,7 @@ def simulate(name, sources, folder, options=()):
     return ran.stdout
 
 
-def logic(folder, model):
+def logic(folder, model, parameters):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise LogicError("PDK_ROOT is not set")
@@ -99,7 +103,7 @@ def logic(folder, model):
                                             folder, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]))
 
     # every code and RNG setting, decoder and model
-    bench = simulate("bench", [BENCH, model / "eistrim.sv", RTL], folder, ["-I", str(model)])
+    bench = simulate("bench", [BENCH, model / "eistrim.sv", RTL], folder, ["-I", str(parameters), "-I", str(model)])
     failures = bench_failures(bench)
     print(f"  bench failures {failures}, unknown outputs: RTL {unknown_rtl}, gates {unknown_gates}", file=sys.stderr)
     return [("failures", failures), ("unknown_outputs", unknown_rtl + unknown_gates)]
@@ -109,7 +113,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistrim.logic",
                                      description="Run the decoder's self-checking bench and power-up test in Icarus.")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--model", default=str(MODEL), help=f"folder of eistrim.sv and eistrim_params.svh (default {MODEL})")
+    parser.add_argument("--model", default=str(MODEL), help=f"folder of eistrim.sv (default {MODEL})")
+    parser.add_argument("--parameters", help="folder of eistrim_params.svh (default: the model's folder)")
     arguments = parser.parse_args(argv)
     folder = arguments.out or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -118,7 +123,8 @@ def main(argv=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures = logic(folder, Path(arguments.model).resolve())
+        model = Path(arguments.model).resolve()
+        figures = logic(folder, model, Path(arguments.parameters).resolve() if arguments.parameters else model)
     except (LogicError, OSError) as error:
         print(f"logic failed: {error}", file=sys.stderr)
         return 1

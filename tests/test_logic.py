@@ -14,9 +14,11 @@ def text(name):
 def test_bench_counts():
     assert bench_failures(text("logic_bench_pass.log")) == 0
     assert bench_failures(text("logic_bench_two_failures.log")) == 2
+    assert bench_failures(text("logic_bench_model_error.log")) == 1
 
 
-@pytest.mark.parametrize("name", ["logic_bench_stopped.log", "logic_bench_unlisted.log", "logic_bench_garbled.log"])
+@pytest.mark.parametrize("name", ["logic_bench_stopped.log", "logic_bench_unlisted.log", "logic_bench_garbled.log",
+                                  "logic_bench_fatal.log"])
 def test_bad_bench_log(name):
     with pytest.raises(LogicError):
         bench_failures(text(name))
