@@ -68,14 +68,14 @@ def reset_unknowns(text):
     return figures["unknown_outputs"]
 
 
-def simulate(name, sources, folder, options=()):
+def simulate(name, top, sources, folder, options=()):
     """Compile with iverilog -g2012 and run in vvp; the run's printout."""
     for source in sources:
         if not Path(source).is_file():
             raise LogicError(f"no file at {source}")
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
-    compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(image), *map(str, sources)],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -97,13 +97,14 @@ def logic(folder, model, parameters):
     # power-up, RTL and gates
     if not NETLIST.is_file():
         raise LogicError(f"no gate netlist at {NETLIST}: run make decoder")
-    unknown_rtl = reset_unknowns(simulate("reset_rtl", [RESET_BENCH, RTL], folder))
-    unknown_gates = reset_unknowns(simulate("reset_gates", [RESET_BENCH, NETLIST, cells / "primitives.v",
-                                                            cells / "sky130_fd_sc_hd.v"],
-                                            folder, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]))
+    unknown_rtl = reset_unknowns(simulate("reset_rtl", "trim_dec_reset_tb", [RESET_BENCH, RTL], folder))
+    gates = [RESET_BENCH, NETLIST, cells / "primitives.v", cells / "sky130_fd_sc_hd.v"]
+    unknown_gates = reset_unknowns(simulate("reset_gates", "trim_dec_reset_tb", gates, folder,
+                                            ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]))
 
     # every code and RNG setting, decoder and model
-    bench = simulate("bench", [BENCH, model / "eistrim.sv", RTL], folder, ["-I", str(parameters), "-I", str(model)])
+    bench = simulate("bench", "trim_dec_tb", [BENCH, model / "eistrim.sv", RTL], folder,
+                     ["-I", str(parameters), "-I", str(model)])
     failures = bench_failures(bench)
     print(f"  bench failures {failures}, unknown outputs: RTL {unknown_rtl}, gates {unknown_gates}", file=sys.stderr)
     return [("failures", failures), ("unknown_outputs", unknown_rtl + unknown_gates)]

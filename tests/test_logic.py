@@ -39,13 +39,13 @@ def test_reset_counts():
 
 
 def test_power_up_of_the_decoder(tmp_path):
-    assert reset_unknowns(simulate("reset", [RESET_BENCH, RTL], tmp_path)) == 0
+    assert reset_unknowns(simulate("reset", "trim_dec_reset_tb", [RESET_BENCH, RTL], tmp_path)) == 0
 
 
 def test_power_up_finds_an_undriven_select(tmp_path):
-    assert reset_unknowns(simulate("reset", [RESET_BENCH, CASES / "logic_decoder_x.sv"], tmp_path)) == 1
+    assert reset_unknowns(simulate("reset", "trim_dec_reset_tb", [RESET_BENCH, CASES / "logic_decoder_x.sv"], tmp_path)) == 1
 
 
 def test_compile_error_fails(tmp_path):
     with pytest.raises(LogicError):
-        simulate("reset", [RESET_BENCH], tmp_path)
+        simulate("reset", "trim_dec_reset_tb", [RESET_BENCH], tmp_path)
