@@ -161,3 +161,12 @@ plot-model-sweep:
 	rm -rf $(PLOTS)/model; mkdir -p $(PLOTS)/model; cp $(BUILD)/model/sweep.csv $(PLOTS)/model/
 	printf '%s\n%s\n' "make model-sweep" "$(COMMIT)" > $(PLOTS)/model/run.txt
 	$(PYTHON) scripts/plots.py model-sweep $(PLOTS)/model/sweep.csv doc/plot_model_sweep.png
+
+# ---- logic ----
+# the trim decoder: Icarus bench and power-up test, then the kit's stock OpenROAD flow (about a minute)
+.PHONY: logic flow
+logic: decoder
+	signoff sim signoff/eistrim.toml logic -j 1 --out $(BUILD)/logic
+
+flow:
+	signoff sim signoff/eistrim.toml flow -j 1 --out $(BUILD)/flow
