@@ -22,8 +22,10 @@ rtrim2 t3 trim2 1k
 rtrim1 t3 trim1 1k
 rtrim0 t3 trim0 1k
 
+* the ADC reference input as a resistive load: 100 uA at VREF's level and none at 0 V (an ideal
+* 100 uA sink pulled the 20 pF to -0.56 V before the follower woke, which no real load can do)
 cload vref 0 20p
-iload vref 0 dc 100u
+rload vref 0 {(0.8 + 0.2*rng)/100u}
 
 * the core loop closed through the offset source; the follower's loop closed at the cell
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref vtop vtop ina eainp eistrim_open

@@ -239,3 +239,31 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   2.8 mV lower), range divider at 207 units with taps 136 and 170 (scripts/rng_div.py).
   `signoff sim signoff/eistrim.toml tc --corner tt --samples 0` with the core and the amplifier
   extracted: 19.28 / 19.17 ppm/C at code 16.
+
+## Start-up bench: VREF below ground at power-up
+- Seen: the start-up curve of `make plots` (`signoff sim signoff/eistrim.toml startup --corner tt
+  --samples 0`): VREF started at -0.56 V and stayed below ground for the first 6.7 us.
+- Cause: the bench's load was an ideal 100 uA sink, which pulled the 20 pF below ground before the
+  follower could source; no ADC reference input does that.
+- Fix: the ADC reference input as a resistor of VREF's level over 100 uA (8 or 10 kohm) beside the
+  20 pF in `benches/startup.sp` and `benches/startup_ramp.sp`: 100 uA at the level, none at 0 V.
+  `signoff sim signoff/eistrim.toml startup --corner tt --samples 0 --at rng=0` gives the same
+  settling time as before (269.05 us from the ramp, 261.76 us from the all-zero state). The
+  start-up records of `doc/crossings.md` were run with the ideal sink and were not run again.
+
+## Decoder flow stopped at the power grid
+- Seen: the first `signoff sim signoff/eistrim.toml flow`: the stock flow stopped in the power grid
+  with PDN-0185; sized by utilisation, the decoder's core was 27 um wide.
+- Cause: the platform's met4/met5 straps need a wider core than 44 logic cells fill.
+- Fix: a 70 um die with a 60 um core in `flow/config.mk`.
+
+## Icarus 13 crashed in the decoder bench
+- Seen: `vvp` stopped with a segmentation fault in `of_IX_GETV_S`, and an automatic task with delays
+  wrote the wrong element of an array.
+- Cause: Icarus's handling of automatic tasks that wait.
+- Fix: static tasks and module-level loop variables in `tb/trim_dec_tb.sv`.
+
+## OpenROAD crashed counting fanout
+- Seen: `sta::max_fanout_violation_count` crashed in `CheckFanouts` when called before
+  `report_check_types` in the flow's timing script.
+- Fix: `flow/final_sta.tcl` runs the report first.
