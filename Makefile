@@ -117,3 +117,22 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ptat_core.gds doc/ptat_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ea.gds doc/ea_layout.png
+
+# ---- model ----
+# model-params: the model's parameters from the model bench's block simulations at the typical corner
+# (the run also compares the model with the transistors); model-sweep: the model's code x temperature
+# table at both RNG settings, 1.8 V and 100 uA, from the committed parameters.
+.PHONY: model-params model-sweep
+MODEL_RUN := $(BUILD)/model/params
+
+model-params: all
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/eistrim.toml model --corner tt --at rng=0 -j 1 --out $(MODEL_RUN)
+	@set -- $(MODEL_RUN)/spec/model/tt_*/eistrim_params.svh; \
+	if [ $$# -ne 1 ] || [ ! -s "$$1" ]; then echo "model-params: the run wrote no single eistrim_params.svh"; exit 1; fi; \
+	{ echo "// model/eistrim_params.svh: written by make model-params, from signoff sim signoff/eistrim.toml model --corner tt --at rng=0"; \
+	  cat "$$1"; } > model/eistrim_params.svh
+	@echo "model/eistrim_params.svh from $$(ls $(MODEL_RUN)/spec/model/tt_*/eistrim_params.svh)"
+
+model-sweep: model/eistrim_params.svh model/eistrim.sv model/sweep_tb.sv rtl/trim_dec.sv
+	$(PYTHON) -m eistrim.model sweep --params model --vdd 1.8 --iload 100e-6 --out $(BUILD)/model/sweep.csv

@@ -239,3 +239,17 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   2.8 mV lower), range divider at 207 units with taps 136 and 170 (scripts/rng_div.py).
   `signoff sim signoff/eistrim.toml tc --corner tt --samples 0` with the core and the amplifier
   extracted: 19.28 / 19.17 ppm/C at code 16.
+
+## Model: the first fit missed the end codes by 0.4 mV of VTOP
+- Seen: the first run of the model bench (`signoff sim signoff/eistrim.toml model --corner tt --at
+  rng=0`), with VEB1(T) = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0), P(T) as PTAT times a
+  quadratic, and VTOP = VEB1 + P g(c): residuals of 30.7 uV (VEB1) and 102.9 uV (P) over 12
+  points, and codes 0 and 31 off by up to 369 uV of VTOP at 125 C with g(c) from 27 C alone
+  (0.43 mV at code 0 in a dev sweep of the core loop every 5 C).
+- Cause: the branch current follows 1/R1 as well as T, which the eta term alone can't follow; P
+  carries a cubic share from the base currents and the resistor ratio; and the trim string is
+  res_high_po alone while R4 mixes both poly sheets, so the trimmed share of P has a temperature
+  coefficient of its own.
+- Fix: a VT (T - T0) term in VEB1 (3.2 uV), a cubic P (42 uV, 45 uV of VTOP), and the trimmed
+  share's own TC fitted on codes 0 and 31 at six temperatures (end codes within 49 uV of VTOP).
+  Same command: the model within 0.029 mV of the transistors at code 16.
