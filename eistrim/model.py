@@ -125,7 +125,7 @@ def polynomial(coefficients, temperature, centre=bench.TRIM_TEMPERATURE):
 
 def equation(parameters, gains, code, celsius, rng, vdd, iload):
     """VREF of the real-number model with noise off, after start-up: model/eistrim.sv's equation."""
-    value = parameters.get
+    value = parameters.__getitem__
     kelvin = celsius + KELVIN
     veb = veb_model(kelvin, value("VEB0"), value("VG0"), value("ETA"), value("VEB_CURRENT_TC"), value("T0_K"))
     ptat = ptat_model(kelvin, [value("P0"), value("P_TC1"), value("P_TC2"), value("P_TC3")], value("T0_K"))
