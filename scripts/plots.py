@@ -254,7 +254,7 @@ def plot_model_sweep(path, png):
             axis.plot([point[0] for point in points], [point[1] for point in points], linewidth=0.8,
                       color=plt.cm.viridis(code / 31))
         where = "".join(f", {corner}" for corner in corners) + ("" if setting is None else f", RNG {setting:.0f}")
-        axis.set_title(f"model, all codes{where}", fontsize=10)
+        axis.set_title(f"model, codes 0 (bottom) to 31 (top){where}", fontsize=10)
         axis.set_xlabel("temperature (C)")
         axis.set_ylabel("VREF (V)")
         axis.grid(True, alpha=0.3)
