@@ -1,4 +1,4 @@
-# Eistrim bandgap reference: datasheet (first draft)
+# Eistrim bandgap reference: datasheet
 
 Eistrim is a buffered, curvature-corrected bandgap voltage reference for SKY130 (sky130A), made for
 the column ADCs of an image sensor. It gives 0.8 V or 1.0 V at pin VREF, set by pin RNG, into an ADC
@@ -67,7 +67,7 @@ the untrimmed spread, which comes from `make spread` ("Untrimmed spread").
 The trim is done once, at 27 C, for the RNG setting that the part will use. Each code step is about
 0.244 % of VREF, and codes 0 and 31 sit at about -3.78 % and +3.79 % of the middle (the mean of codes
 15 and 16), so any untrimmed error within about +-3.9 % is brought within half a step. A code found
-for one RNG setting is not guaranteed for the other, although in the runs of Figure 2 both settings
+for one RNG setting is not guaranteed for the other, although in the runs of Figure 3 both settings
 chose the same code at each corner (16 at tt and fast, 14 at slow).
 
 The search is the one in `eistrim/search.py`, the same one that the `tc` bench runs. It tries the
@@ -96,15 +96,21 @@ host writes at power-up. The part has no memory of its own for the code.
 0.25 % a step. Run: `signoff sim signoff/eistrim.toml trim --corner tt --samples 0 -j 2 --out
 build/plots/trim` (`make plots`), commit b3514a0.*
 
-The real-number model sweeps every code over temperature (`make model-sweep`). Its plot,
-`plot_model_sweep.png`, is made by `make plots` once that target exists, and is not in this
-draft.
+![The model's VREF of every code against temperature](plot_model_sweep.png)
+
+*Figure 2. The real-number model's VREF of every code from -40 to 125 C, 1.8 V, 100 uA, typical
+parameters (`model/eistrim_params.svh`). Run: `make model-sweep` (`make plots`), commit 7552a51.*
+
+Untrimmed, the PTAT term is off its ideal share, so the codes away from the middle tilt: the
+codes below the middle fall with temperature and those above rise. A code that brings VREF to its
+level at 27 C also brings the PTAT term to its share, which is why one trim point sets the
+temperature coefficient too (see "Model").
 
 ## Temperature behaviour
 
 ![VREF after trim against temperature](plot_tc.png)
 
-*Figure 2. VREF after the 27 C trim against temperature, nominal devices, each corner with its own
+*Figure 3. VREF after the 27 C trim against temperature, nominal devices, each corner with its own
 code. Run: `signoff sim signoff/eistrim.toml tc --corner tt,slow,fast --samples 0 -j 2 --out
 build/plots/tc` (`make plots`), commit b3514a0.*
 
@@ -122,7 +128,7 @@ become slope.
 
 ![PSRR against frequency](plot_psrr.png)
 
-*Figure 3. Supply rejection at VREF and at the core's top VTOP against frequency, code 15,
+*Figure 4. Supply rejection at VREF and at the core's top VTOP against frequency, code 15,
 100 uA and 20 pF at VREF, typical corner. Run: `signoff sim signoff/eistrim.toml psrr --corner tt
 --samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit b3514a0.*
 
@@ -139,7 +145,7 @@ outside the part.
 
 ![Output noise density](plot_noise.png)
 
-*Figure 4. Output noise density at VREF, code 15, 100 uA and 20 pF, at tt and slow. Run: `signoff
+*Figure 5. Output noise density at VREF, code 15, 100 uA and 20 pF, at tt and slow. Run: `signoff
 sim signoff/eistrim.toml noise --corner tt,slow --samples 0 -j 2 --out build/plots/noise` (`make
 plots`), commit b3514a0.*
 
@@ -159,14 +165,15 @@ from ngspice's `.noise` analysis.
 
 ![Start-up on a 10 us supply ramp](plot_startup.png)
 
-*Figure 5. VDD and VREF against time on a 10 us supply ramp, untrimmed code 15, 100 uA and 20 pF,
-typical corner. Run: `signoff sim signoff/eistrim.toml startup --corner tt --samples 0 -j 2 --out
-build/plots/startup` (`make plots`), commit b3514a0.*
+*Figure 6. VDD and VREF against time on a 10 us supply ramp, untrimmed code 15, 20 pF and a
+resistor that draws 100 uA at VREF's level, typical corner. Run: `signoff sim signoff/eistrim.toml
+startup --corner tt --samples 0 -j 2 --out build/plots/startup` (`make plots`), commit c153603.*
 
-VREF starts below ground in this bench and stays there for the first 6.7 us, down to -0.56 V at
-the start. The bench's load is a constant 100 uA current source, which pulls the 20 pF down before
-the follower can source any current. A load that draws no current at 0 V would not do this, but no
-such load has been run.
+While the supply ramps, VREF follows it up to about 1.1 V for a few microseconds, before the core
+loop and the follower take hold; it then dips to about 0.25 V and rises with the filter's time
+constant. A load that VREF feeds must take that short excursion, which stays below VDD. (An earlier
+bench loaded VREF with an ideal 100 uA sink, which pulled it to -0.56 V at power-up; no real load
+does that, and the bench now uses the resistor, `doc/failures.md`.)
 
 From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.0 us
 (RNG 0) and 271.8 us (RNG 1) at tt, and 297.0 us at worst (slow, RNG 1). The filter's time constant
@@ -208,12 +215,12 @@ out well above their estimate.
 
 ![PTAT core layout](ptat_core_layout.png)
 
-*Figure 6. The PTAT core as drawn (`make layout-png`, from the GDS that Magic writes from
+*Figure 7. The PTAT core as drawn (`make layout-png`, from the GDS that Magic writes from
 `layout/ptat_core.tcl`).*
 
 ![Error amplifier layout](ea_layout.png)
 
-*Figure 7. The error amplifier as drawn (`make layout-png`, from `layout/ea.tcl`).*
+*Figure 8. The error amplifier as drawn (`make layout-png`, from `layout/ea.tcl`).*
 
 ## Specification rows
 
