@@ -7,7 +7,7 @@ A second review of the plan added case R2-1, and a review of the first whole cir
 its runs at the corner crossings, and trim searches with the two poly sheets drawn apart) added
 R3-1 to R3-7. This table keeps each finding: the failing case, its severity, the fix built into the
 circuit (or the reason for none), and the bench or run that covers it. "Now" gives where each one
-stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 849e219 (the PTAT
+stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 7552a51 (the PTAT
 core and the error amplifier extracted from their layouts, every other block as its schematic)
 unless another run is named; a part not built yet stands on ``signoff/pending``.
 
@@ -70,7 +70,7 @@ unless another run is named; a part not built yet stands on ``signoff/pending``.
      - ``startup`` at every corner and both RNG, from a 10 us ramp and from an all-zero state,
        printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now:
        settles in 269 us (ramp) and 262 us (all-zero) at tt, RNG 0, 297 us worst (slow, RNG 1);
-       the injector ends at 21.3 pA worst (fast, RNG 0). From 1 ms and 10 ms ramps at slow and
+       the injector ends at 20.1 pA worst (fast, RNG 1). From 1 ms and 10 ms ramps at slow and
        fast, and with 3 sigma of amplifier offset at slow, it starts too (``doc/crossings.md``).
    * - DR-6
      - Trim and range switches below threshold at 1.7 V, slow, -40 C: 0.1 to 1 Mohm, whose noise
@@ -92,9 +92,12 @@ unless another run is named; a part not built yet stands on ``signoff/pending``.
      - Equal trim units give unequal steps (0.214 to 0.296 %) and a short reach.
      - blocks the trim rows
      - A graded string typed out by ``scripts/ptat_core.py`` from the core's equations, now of
-       res_high_po units across one section of R4A (R3-7).
+       res_high_po units across one section of R4A (R3-7). The model takes a per-code table
+       g(c), with a temperature coefficient of the trimmed share of its own (``model/eistrim.sv``).
      - ``trim`` (all 32 codes at 27 C). Now: steps 0.2439 to 0.2459 % over all corners, reach
        -3.783 % and +3.784 % at worst; at the crossings 3.770 % at worst (``doc/crossings.md``).
+       ``model`` (row ``model_agreement``): the model within 0.039 mV of the transistors at every
+       temperature point (slow, RNG 1, code 14).
    * - DR-9
      - The offset budget is spent to the limit; a 30-sample sigma can read above 0.4 mV.
      - likely misses ``ea_offset_sigma``

@@ -55,7 +55,7 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-849e219 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
+7552a51 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
 with the PTAT core and the error amplifier extracted from their layouts and every other block as
 its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
 1.7 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
@@ -81,6 +81,10 @@ its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the wors
 | Noise stretch (`noise`) | 90 uVrms | 55.7 | 68.6 | 68.6 |
 | TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.24 | 19.13 | 20.51 (slow, RNG 0); fast 18.66 |
 | Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 63.6 deg | | 56.7 deg (fast); slow 70.5 |
+| Model against the trimmed transistors, worst temperature point (`model`) | 1 mV | 0.029 mV (code 16) | 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) |
+| Decoder bench, every code and RNG, decoder and model (`logic`) | 0 failures | 0 of 192 checks | | |
+| Decoder outputs X or Z after power-up, RTL and gates (`logic`) | 0 | 0 | | |
+| Decoder through the stock OpenROAD flow (`flow`): violations / setup / hold slack | 0 / 0 ns / 0 ns min | 0 / 9.13 ns / 8.50 ns | | slow and fast views, 5 % derate |
 
 The `ptat_core` and `ea` configurations hold their own drawn cell extracted and every other block
 as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched.
@@ -88,7 +92,7 @@ as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched.
 The project's own rows (all in `eistrim`, same run): trim switch on resistance at the top tap
 2.37 kohm at fast, 9.57 kohm at slow (at most 20, `trim_mux_ron`); tap difference held by the
 start-up injector alone 21.0 mV least (slow; at least 5, `startup_hold`), 28.2 mV least over 30
-mismatch samples at tt; the injector's current at the end of start-up 21.3 pA worst (fast, RNG 0;
+mismatch samples at tt; the injector's current at the end of start-up 20.1 pA worst (fast, RNG 1;
 under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
 78.4 mV (fast, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
 0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`).
@@ -98,12 +102,19 @@ and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met (`doc
 the untrimmed spread with the poly sheets drawn apart, +0.08 +- 1.65 % (3 sigma) at tt, 0 failed trim
 searches of 309 (`doc/spread.md`, RNG 0, commit 68f53e5).
 
-Not built yet, and listed in `signoff/pending`: the model and its agreement row, the decoder's
-logic bench, reset test and flow, and the two planted faults that come with them (the trim bits'
-order in the top netlist, the decoder off by one). The two faults of this step are in
-`signoff/ptat_core.toml`: an R4 unit of the drawing wired to the other branch (caught by LVS), and
-the generic-poly share moved from R4 to R1 in the schematic generator and the drawing alike (caught
-by `tc`, 76.8 to 84.8 ppm/C over the three corners in the same run).
+The model's figures come from the real-number model in Icarus against the transistors in the same
+bench (`eistrim/model.py`), the decoder's from Icarus and the flow. No row of the specification is
+pending (`signoff/pending` holds only the note on the missed stretch row).
+
+Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
+test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
+the other branch (caught by LVS) and the generic-poly share moved from R4 to R1 in the schematic
+generator and the drawing alike (caught by `tc`, 76.8 to 84.8 ppm/C over the three corners in the
+run of commit 849e219 of an earlier try, whose tree this one carries); in `signoff/eistrim.toml`,
+the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist (caught by the model's
+agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the transistors' search
+picks another code, whose model lies steps away) and the decoder selecting the tap one above the
+code (caught by the decoder's bench, 68 failures), both in the run of commit 7552a51.
 
 ## Layout
 

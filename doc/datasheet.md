@@ -178,7 +178,7 @@ does that, and the bench now uses the resistor, `doc/failures.md`.)
 From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.0 us
 (RNG 0) and 271.8 us (RNG 1) at tt, and 297.0 us at worst (slow, RNG 1). The filter's time constant
 (about 40 us) sets most of this. The start-up injector lets go once the core conducts, and carries
-21.3 pA at most at the end of the run (fast, RNG 0). Start-up from 1 ms and 10 ms ramps, and with
+20.1 pA at most at the end of the run (fast, RNG 1). Start-up from 1 ms and 10 ms ramps, and with
 3 sigma of error-amplifier offset at slow, was run once outside the sign-off run and met
 (`doc/crossings.md`).
 
@@ -192,6 +192,78 @@ together and its process Monte Carlo moves neither. With each sheet held 3 sigma
 to the other at each corner, the middle of the trim lands between -2.77 % and +3.58 % over the
 samples, and every one of the 309 trim searches of that run found a code within half a step of the
 nominal level.
+
+## Model
+
+`model/eistrim.sv` is a real-number SystemVerilog model of the part. Its ports are the part's pins
+(VDD, and the die temperature and the load current, as reals; RNG and TRIM4..TRIM0 as logic; VREF
+as a real), and it reads like the reference's equation:
+
+    VREF = ratio(RNG) [VEB1(T) + P(T) g(c, T)] + Vos_fol(RNG, T)
+           + k_VDD(RNG) (VDD - VDD0) - R_out(RNG) (I_load - I_load0)
+
+- VEB1(T) = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) - k_I VT (T - T0): the emitter voltage
+  of Q1, fitted on the core loop from -40 to 125 C (the last term follows the branch current's
+  departure from a power of T, which goes with 1/R1).
+- P(T) = P0 (T/T0) (1 + a1 dT + a2 dT^2 + a3 dT^3): the PTAT term, VTOP - VEB1, at the middle code.
+- g(c, T): the per-code table at 27 C (the steps are graded, so a table and not one slope), with a
+  temperature coefficient of the trimmed share of its own: the trim string is res_high_po alone,
+  while R4 mixes both poly sheets.
+- ratio(RNG), Vos_fol(RNG, T), R_out and k_VDD: the range divider's ratio, the follower's offset
+  (a cubic in temperature) and the load and supply terms at 27 C, from the output path (bias,
+  divider, filter and follower, with 20 pF and the load) driven from a source at VTOP's level.
+- Noise: white up to 100 kHz with the rms of the `.noise` density from 10 Hz to 100 kHz, drawn from
+  a seeded `$dist_normal`, and off when the parameter `NOISE_ON` is 0. The flicker shape is not kept.
+- Start-up: VREF stays at 0 V for the start-up delay after VDD passes 1.65 V; the delay is the
+  settling time of the output path in a transient with VTOP ramped through 10 ohm. Nothing below
+  1.7 V was simulated, so the threshold is a choice.
+- The code is read from the one-hot select of the decoder's RTL (`rtl/trim_dec.sv`) inside the
+  model; a select that is not one-hot gives 0 V and an error.
+
+The parameters come from block simulations at each corner: the core loop (decoder, trim
+switches, PTAT core, error amplifier, bias, start-up, loaded by the range divider and the filter)
+and the output path, written and run by the model bench (`eistrim/model.py`, bench `model` of
+`signoff/eistrim.toml`). The same bench runs the model in Icarus over all 32 codes from -40 to
+125 C in 5 C steps, runs the whole circuit's 27 C trim search and temperature sweep on transistors
+(the PTAT core and the error amplifier extracted), and compares the two at the code the
+transistors' search picked. The typical parameters are committed as `model/eistrim_params.svh`
+(`make model-params`).
+
+| Corner | RNG | Code picked on transistors | Worst model - transistors | at |
+|---|---|---|---|---|
+| tt | 0 | 16 | -0.029 mV | 110 C |
+| tt | 1 | 16 | -0.037 mV | 110 C |
+| slow | 0 | 14 | +0.034 mV | 125 C |
+| slow | 1 | 14 | +0.039 mV | 125 C |
+| fast | 0 | 16 | -0.028 mV | 110 C |
+| fast | 1 | 16 | -0.035 mV | 110 C |
+
+*Row model_agreement (at most 1 mV at every temperature point of each corner), from the whole
+`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 7552a51.*
+
+With TRIM4 and TRIM3 swapped at the decoder in the top netlist (the planted fault
+`tests/faults/trim_bits_swapped.patch`), the transistors' search picks code 23 at tt, whose model
+is 20.8 mV away (`signoff sim signoff/eistrim.toml model --corner tt --at rng=0` on a copy with the
+patch applied); in the sign-off run's fault check the model misses by 20.8 to 26.2 mV over the
+three corners and both RNG settings.
+
+## Trim decoder
+
+The decoder (`rtl/trim_dec.sv`) turns TRIM4..TRIM0 into a one-hot select of the 32 tap switches.
+It is combinational, so its outputs follow the static pins from power-up on.
+
+- Self-checking bench (`tb/trim_dec_tb.sv`, Icarus): every code at both RNG settings, the decoder
+  and the model together; each code's select must be one-hot on that code, and the model's VREF
+  must rise with the code in steps of 0.2 to 0.3 % of the middle. 192 checks, 0 failures (row logic_bench, same run
+  as the model's rows).
+- Power-up test (`tb/trim_dec_reset_tb.sv`, Icarus): the pins start unknown and are then set; every
+  output bit of the RTL and of the synthesised sky130_fd_sc_hd netlist must then be 0 or 1.
+  0 unknown outputs (row logic_reset, same run).
+- Flow (`flow/`, `eistrim/flow.py`): the kit's stock OpenROAD flow on sky130hd to a routed block of
+  70 x 70 um, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views with
+  a 5 % derate and a 20 ns virtual clock on the pins' paths. In the same run: no routing, DRC,
+  antenna, slew, capacitance or fanout violation left (row flow_violations), worst setup slack
+  9.13 ns and worst hold slack 8.50 ns (rows flow_setup_slack and flow_hold_slack).
 
 ## Area
 
@@ -225,7 +297,7 @@ out well above their estimate.
 ## Specification rows
 
 Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
-clean clone of commit 849e219 (the README's results table), unless the row says otherwise. The
+clean clone of commit 7552a51 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
 RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
@@ -252,12 +324,12 @@ RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both 
 | trim_reach_high | +3.75 % min | +3.787 / +3.786 | +3.784 (slow) | tt, slow, fast | transistors, `trim` |
 | tc_stretch (stretch) | 12 ppm/C max | 19.23 / 19.12, missed | 20.51 (slow), missed | tt, slow, fast | transistors, `tc` |
 | noise_stretch (stretch) | 90 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` |
-| model_agreement | 1 mV max | not yet run | not yet run | tt, slow, fast | model against transistors |
-| logic_bench | 0 failures | not yet run | | tt | decoder model, Icarus |
-| logic_reset | 0 unknown outputs | not yet run | | tt | decoder, Icarus |
-| flow_violations | 0 | not yet run | | one flow run | decoder, OpenROAD flow |
-| flow_setup_slack | 0 ns min | not yet run | | slow and fast timing | decoder, OpenROAD flow |
-| flow_hold_slack | 0 ns min | not yet run | | slow and fast timing | decoder, OpenROAD flow |
+| model_agreement | 1 mV max | 0.029 / 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) | tt, slow, fast | model in Icarus against transistors, `model` |
+| logic_bench | 0 failures | 0 of 192 checks | | tt | decoder RTL and model, Icarus, `logic` |
+| logic_reset | 0 unknown outputs | 0 | | tt | decoder RTL and gates, Icarus, `logic` |
+| flow_violations | 0 | 0 | | one flow run | decoder, stock OpenROAD flow, `flow` |
+| flow_setup_slack | 0 ns min | 9.13 ns | | slow and fast timing | decoder, stock OpenROAD flow, `flow` |
+| flow_hold_slack | 0 ns min | 8.50 ns | | slow and fast timing | decoder, stock OpenROAD flow, `flow` |
 | ptat_core: tc | 30 ppm/C max | 19.24 / 19.13 | 20.51 (slow, RNG 0) | tt, slow, fast | `ptat_core` configuration, core extracted, the rest schematic |
 | ea: ea_phase_margin | 45 deg min | 63.6 | 56.7 (fast) | tt, slow, fast | `ea` configuration, amplifier extracted, the rest schematic |
 
@@ -268,9 +340,9 @@ The project adds rows of its own to the `eistrim` configuration, from the same r
 | trim_switch_ron | 20 kohm max | 9.57 kohm (slow), 2.37 kohm at fast | tt, slow, fast | transistors, `trim_mux_ron` |
 | startup_hold_margin | 5 mV min | 21.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
 | startup_hold_margin_mismatch | 5 mV min | 28.2 mV least | tt, 30 samples | transistors, `startup_hold` |
-| startup_injector_off | 1 nA max | 21.3 pA (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
+| startup_injector_off | 1 nA max | 20.1 pA (fast, RNG 1) | tt, slow, fast | transistors, `startup` |
 | amplifier_headroom | 50 mV min | 78.4 mV (fast, RNG 0) | tt, slow, fast | transistors, `headroom` |
 | follower_offset_sigma | 1 mV max | 0.600 / 0.598 mV | tt, 30 samples | transistors, `fol_vos` |
 
-The model's agreement with the transistors and the decoder's bench, reset test and flow are not
-built yet, and stand on `signoff/pending`.
+No row of the specification is pending. The stretch row tc_stretch is missed (20.5 ppm/C against
+12) and gates nothing.
