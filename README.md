@@ -100,7 +100,7 @@ under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifi
 Outside CI: every block's shortest bench and `tc` at seven corner crossings, and start-up from 1 ms
 and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met (`doc/crossings.md`);
 the untrimmed spread with the poly sheets drawn apart, +0.08 +- 1.65 % (3 sigma) at tt, 0 failed trim
-searches of 309 (`doc/spread.md`, RNG 0, commit 68f53e5).
+searches of 309 (`doc/spread.md`, RNG 0, commit 68f53e5 of an earlier try, not in this history).
 
 The model's figures come from the real-number model in Icarus against the transistors in the same
 bench (`eistrim/model.py`), the decoder's from Icarus and the flow. No row of the specification is
@@ -109,12 +109,10 @@ pending (`signoff/pending` holds only the note on the missed stretch row).
 Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
 the other branch (caught by LVS) and the generic-poly share moved from R4 to R1 in the schematic
-generator and the drawing alike (caught by `tc`, 76.8 to 84.8 ppm/C over the three corners in the
-run of commit 849e219 of an earlier try, whose tree this one carries); in `signoff/eistrim.toml`,
-the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist (caught by the model's
+generator and the drawing alike (caught by `tc`, 76.8 to 84.8 ppm/C over the three corners); in `signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist (caught by the model's
 agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the transistors' search
 picks another code, whose model lies steps away) and the decoder selecting the tap one above the
-code (caught by the decoder's bench, 68 failures), both in the run of commit 7552a51.
+code (caught by the decoder's bench, 68 failures); all four in the run of commit 7552a51.
 
 ## Layout
 
@@ -163,8 +161,9 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit 849e219 it ran 68 minutes on this machine's 8 cores, beside another job for its first
-half: the whole circuit's 66 `tc` runs and the 60 of `fol_vos` take most of it.
+commit 7552a51 it ran 62 minutes on this machine's 8 cores, alone: the whole circuit's 66 `tc`
+runs, the 60 of `fol_vos` and the 6 of `model` (4.5 minutes each) take most of it, and the planted
+faults 11 minutes.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 

@@ -1,5 +1,8 @@
 # Corner crossings and start-up beyond the 10 us ramp
 
+The commits that this record names are of an earlier try, whose work came into this history as
+one commit (2994b1a); they are not in this history, and the runs were not made again on it.
+
 The sign-off corners put every extreme together: slow is ss, 1.7 V, -40 C with high resistors and
 capacitors, and fast is ff, 1.98 V, 125 C with low ones. A circuit can pass both and still fail where
 the specification's ranges meet the other way round, for example fast transistors at the low supply

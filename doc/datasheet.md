@@ -186,7 +186,8 @@ From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final valu
 
 Before trim, VREF at 27 C is +0.08 +- 1.65 % (mean and 3 sigma over 30 mismatch samples at tt,
 RNG 0). This is the case `drawn` of `make spread` on the schematic at commit 68f53e5
-(`doc/spread.md`), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and the
+(`doc/spread.md`; a commit of an earlier try, whose work came into this history as one commit,
+2994b1a, and not in this history), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and the
 res_high_po head (2.5 %) apart for each sample, since the kit's own corners move the two sheets
 together and its process Monte Carlo moves neither. With each sheet held 3 sigma off and opposite
 to the other at each corner, the middle of the trim lands between -2.77 % and +3.58 % over the
