@@ -58,9 +58,11 @@ has been run.
 | Supply current, load excluded | 131.7 / 132.5 uA | tt only | 250 uA max |
 | Start-up, 10 us supply ramp, to 0.1 % | 269.0 / 271.8 us | 297.0 us (slow, RNG 1) | 500 us max |
 | Untrimmed VREF at 27 C, mean and 3 sigma (RNG 0) | +0.08 +- 1.65 % | | none (the trim reaches -3.78 / +3.79 %) |
+| Model against the trimmed transistors, worst temperature point | 0.029 / 0.037 mV | 0.039 mV (slow, RNG 1) | 1 mV max |
 
 These come from the whole `signoff run` of the README's results (see "Specification rows"), except
-the untrimmed spread, which comes from `make spread` ("Untrimmed spread").
+the untrimmed spread, which comes from `make spread` ("Untrimmed spread"). All but the model's row
+are transistor figures; the model's row compares the model in Icarus with them ("Model").
 
 ## Trim
 
