@@ -217,9 +217,6 @@ def core_deck(run):
 * Eistrim core loop: decoder, trim switches, PTAT core, error amplifier, bias, start-up, range divider ({run.corner or 'no corner'})
 .include "{run.header}"
 .include "{run.netlist}"
-* Newton from the nodesets fails at most points here and spends itl1 (2000) iterations before gmin
-* stepping; noopiter and itl1=100 go there at once, several times faster, to the same point.
-.option noopiter itl1=100
 
 {pins(run)}
 
@@ -234,6 +231,8 @@ xdiv vtop 0 vdd rng vsel rng_div
 xlpf vsel vfilt 0 lpf
 
 .nodeset v(vtop)=1.2 v(vsel)={level!r} v(vfilt)={level!r}
+* the ea's N1, D1 and D2 start off at zero, where Newton fails (bench.EA_NODESET)
+.nodeset v(xea.n1)={run.vdd - 0.75:.4g} v(xea.d1)=0.6 v(xea.d2)=0.6
 .end
 """
     path = run.folder / "core.spice"
