@@ -26,11 +26,12 @@ SWEEP = (-40, 125, 5)
 WINDOW_PCT = 5
 STEP_PCT = 0.25
 MIDDLE_CODE = 15.5
-# The error amplifier's first-stage output N1 and the cascode sources D1/D2 reach ground only through
-# channels that are off at Newton's all-zero start, so Newton from there failed at every point and
-# each operating point came from gmin stepping (seconds a point). Starting them near their working
-# values lets Newton converge on its own.
-EA_NODESET = ".nodeset v(xdut.xcore.xea.n1)={n1:.4g} v(xdut.xcore.xea.d1)=0.6 v(xdut.xcore.xea.d2)=0.6"
+# Each amplifier's first-stage output N1 (and the error amplifier's cascode sources D1/D2) reach
+# ground only through channels that are off at Newton's all-zero start, where the output PMOS is fully
+# on. Newton from there failed at every point, and each operating point came from gmin stepping
+# (seconds a point). Starting them near their working values lets Newton converge on its own.
+AMPLIFIER_NODESET = (".nodeset v(xdut.xcore.xea.n1)={vdd075:.4g} v(xdut.xcore.xea.d1)=0.6 v(xdut.xcore.xea.d2)=0.6"
+                     " v(xdut.xcore.xfol.n1)={vdd070:.4g}")
 SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 
 
@@ -105,7 +106,7 @@ iload vref 0 dc {run.iload}
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
 * start Newton near the working point; every point is still checked against its level
 .nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={level!r} v(xdut.xcore.vfilt)={level!r} v(vref)={level!r}
-{EA_NODESET.format(n1=run.vdd - 0.75)}
+{AMPLIFIER_NODESET.format(vdd075=run.vdd - 0.75, vdd070=run.vdd - 0.7)}
 .end
 """
     path = run.folder / "tb.spice"
