@@ -2,19 +2,25 @@ Eistrim error amplifier loop by Tian's method, broken between the ea output and 
 * The loop is cut with a 0 V source (no DC change): EAOUT is the driving side, VTOP the core, bias,
 * start-up and divider it drives. Run 1 injects voltage, run 2 current into EAOUT;
 * T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(EAOUT)/v(VTOP), Ti = i_driver / i_load.
+* The trim code moves the A tap and its switch (the pole at INA): codes 0, 15 and 31 are run.
 .include ../spice/eistrim.spice
-.param rng=0
+.param rng=0 code=15
+.csparam rng_v = {rng}
+.csparam code_v = {code}
+* the code's bits, TRIM4 the MSB
+.param b4={floor(code/16)} b3={floor(code/8) - 2*floor(code/16)} b2={floor(code/4) - 2*floor(code/8)}
+.param b1={floor(code/2) - 2*floor(code/4)} b0={code - 2*floor(code/2)}
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 
 vrng rng_drive 0 dc {rng*vdd}
 rrng rng_drive rng 1k
-vtrim4 t4 0 dc 0
-vtrim3 t3 0 dc {vdd}
-vtrim2 t2 0 dc {vdd}
-vtrim1 t1 0 dc {vdd}
-vtrim0 t0 0 dc {vdd}
+vtrim4 t4 0 dc {b4*vdd}
+vtrim3 t3 0 dc {b3*vdd}
+vtrim2 t2 0 dc {b2*vdd}
+vtrim1 t1 0 dc {b1*vdd}
+vtrim0 t0 0 dc {b0*vdd}
 rtrim4 t4 trim4 1k
 rtrim3 t3 trim3 1k
 rtrim2 t2 trim2 1k
@@ -37,13 +43,15 @@ iinj 0 eaout dc 0 ac 0
 .control
 set num_threads=1
 op
+* untrimmed level: 0.244 % a code from the mid value (codes 15 and 16)
+let level = (0.8 + 0.2 * rng_v) * (1 + 0.00244 * (code_v - 15.5))
 let vref_op = v(vref)
-let lvl_err = abs(vref_op / 0.8 - 1)
+let lvl_err = abs(vref_op / level - 1)
 set level_ok = 0
 if lvl_err < 0.05
   set level_ok = 1
 end
-echo "operating point: VREF $&vref_op V"
+echo "operating point: code $&code_v, VREF $&vref_op V"
 ac dec 20 1 100meg
 alter vinj ac = 0
 alter iinj ac = 1
