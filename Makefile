@@ -62,7 +62,8 @@ CROSSING_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs,sf_cold_high_rc_high,fs_hot_low_rc_low
 CROSSING_BENCHES := tc trim psrr noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron
 CROSSINGS_CONFIG := crossings/crossings.toml
-# 3 x 0.289 mV, ea_offset_sigma of the present amplifier, and 3 x 0.337 mV of the first one
+# 3 x 0.289 mV, ea_offset_sigma of the present amplifier's schematic (ea_vos, 30 samples at tt;
+# 0.335 mV extracted), and 3 x 0.337 mV of the first amplifier's
 OFFSETS := -1.011m$(,)-0.867m$(,)0.867m$(,)1.011m
 
 crossings: all
@@ -111,7 +112,7 @@ $(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl xschem/ptat_core_sizes.tcl
 spread: all
 	$(PYTHON) -m eistrim.spread --jobs $(CROSSING_JOBS) --out $(BUILD)/spread --record doc/spread.md
 
-# ---- pictures of the drawn cells for the README (committed, remade by hand after a change) ----
+# ---- pictures of the drawn cells for the README (committed, remade with make layout-png after a change) ----
 PYTHON_EXE ?= python3
 .PHONY: layout-png
 layout-png: layout

@@ -18,7 +18,7 @@ FAILURE = re.compile(
     re.IGNORECASE)
 
 # ngspice falls back to a transient when gmin and source stepping fail, and reports success.
-# The result can be a floating node or a latch at either state, so we refuse it.
+# The result can be a floating node or a latch at either state, so it is refused.
 FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
 
 NAME = re.compile(r"[a-z][\w.#+-]*", re.IGNORECASE)

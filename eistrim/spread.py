@@ -117,7 +117,7 @@ def drawn_parameters(text, factors):
 
 
 def header(corner, parameters, sample, seed_options):
-    """signoff's header of one corner and sample, with the resistor parameters from our copy."""
+    """signoff's header of one corner and sample, with the resistor parameters from the run's own copy."""
     kit = kit_folder()
     continuous = kit / "continuous"
     switch = 1 if sample else 0
@@ -267,7 +267,7 @@ def write_sheets(path, corner_name, factors, options):
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(drawn_parameters(kit.read_text(), factors))
 
-    # probes: the kit's file and our copy, no mismatch
+    # probes: the kit's file and the run's copy, no mismatch
     reference = folder / "probe_kit.spice"
     reference.write_text(probe_deck(header(corner, kit, 0, options)))
     probed = folder / "probe_copy.spice"

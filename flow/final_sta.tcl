@@ -9,7 +9,7 @@ read_db $::env(RESULTS_DIR)/6_final.odb
 read_spef -corner slow $::env(RESULTS_DIR)/6_final.spef
 read_spef -corner fast $::env(RESULTS_DIR)/6_final.spef
 
-# the committed SDC, so that the derate is the one we wrote
+# the committed SDC, so that the derate is the one in the project's constraints
 read_sdc $::env(SDC)
 
 # worst slack a corner, in ns

@@ -14,10 +14,10 @@ VT = 1.380649e-23 * 300.15 / 1.602176634e-19
 RATIO = 8
 STEP = 0.0025
 CODES = 32
-# R4 centres the trim on the untrimmed spread, not on tt alone: with the sheets 3 sigma apart the
-# slow corner reads high and the fast corner low, so the middle of the codes sits 0.4 % under the
-# nominal VREF at tt, which trims at code 17 (make spread, doc/spread.md). At 97.3 kohm code 17 lands
-# within 0.01 % of the zero-slope VTOP (scripts/rng_div.py), so tt keeps its best TC.
+# R4 centres the trim on the untrimmed spread, not on tt alone: the slow corner reads high and the
+# fast corner low, with the sheets together and 3 sigma apart (make spread, doc/spread.md). At 97.3
+# kohm the tt corner trims at code 16, next to the middle of the codes, to -0.025 % of the nominal
+# VREF (signoff sim signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0, commit 4aa8d7f).
 R4_TOTAL = 97.3e3
 K_TAP = 0.10
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Type out xschem/trim_mux.sch: 32 lvt transmission gates from the trim taps to OUT, each with its own inverter."""
+"""Type out xschem/trim_mux.sch: 32 lvt transmission gates from the trim taps to OUT, each with its own inverter,
+and the wire estimates of OUT, the select lines and the taps."""
 
 import itertools
 from pathlib import Path
@@ -20,6 +21,12 @@ INVERTER_P = ("pfet_01v8", 0.84, 0.15, ("SELB{i}", "SEL{i}", "VDD", "VDD"),
 INVERTER_N = ("nfet_01v8", 0.42, 0.15, ("SELB{i}", "SEL{i}", "VSS", "VSS"),
               "minimum, static")
 
+# wire estimates (metal2 at about 0.15 fF/um with fringe and neighbours): net, length (um), reason
+WIRE_PER_UM = 0.15e-15
+WIRE_OUT = ("OUT", 200, "OUT runs along the row of 32 switches")
+WIRE_SEL = ("SEL{i}", 100, "each SEL from the decoder's output across the mux to its switch")
+WIRE_TA = ("TA{i}", 100, "each TA from the core's trim string to its switch")
+
 LABELS = itertools.count(1)
 
 
@@ -31,6 +38,22 @@ def device(name, spec, x, y, index):
     symbol, width, length, nets, reason = spec
     return xschem_parts.mosfet(LABELS, name, symbol, width, length, [net.format(i=index) for net in nets], reason,
                                x, y, extra="sig_type=std_logic ")
+
+
+def wire(name, spec, x, y, index=None):
+    """A wire-estimate capacitor from the net to VSS, as in the follower's schematic."""
+    net, length, _ = spec
+    net = net.format(i=index)
+    femto = round(WIRE_PER_UM * length * 1e15)
+    return [f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={femto}f footprint=1206 device=\"wire estimate\"}}",
+            label(x, y - 30, net, left=False),
+            label(x, y + 30, "VSS", left=False)]
+
+
+def wire_text(spec, x, y):
+    net, length, reason = spec
+    femto = round(WIRE_PER_UM * length * 1e15)
+    return f"T {{wire estimate: {reason}, about {length} um of metal2, {femto} fF}} {x} {y} 0 0 0.2 0.2 {{}}"
 
 
 def port(kind, net, x, y, number):
@@ -62,6 +85,13 @@ def schematic():
         lines += device(f"MP{i}", SWITCH_P, x, -350, i)
         lines += device(f"MIP{i}", INVERTER_P, x, -200, i)
         lines += device(f"MIN{i}", INVERTER_N, x, -50, i)
+
+    # wire estimates under each column, and OUT's at the end of the row
+    for i in range(TAPS):
+        lines += wire(f"CwTA{i}", WIRE_TA, PITCH * i, 100, i)
+        lines += wire(f"CwSEL{i}", WIRE_SEL, PITCH * i, 250, i)
+    lines += wire("CwOUT", WIRE_OUT, PITCH * TAPS, 100)
+    lines += [wire_text(WIRE_TA, 0, 150), wire_text(WIRE_SEL, 0, 300), wire_text(WIRE_OUT, PITCH * TAPS + 30, 90)]
     return "\n".join(lines) + "\n"
 
 

@@ -43,4 +43,16 @@ xdiv VTOP VSS VDD RNG VSEL rng_div
 xlpf VSEL VFILT VSS lpf
 * unity-gain buffer into the ADC reference load
 xfol VDD VSS VFILT FB VREF NB_FOL follower
+* wire estimates of the nets between blocks, to VSS: metal2 at about 0.15 fF/um with fringe and
+* neighbours (the drawn core and amplifier carry their own, extracted)
+* VTOP: about 700 um from the error amplifier's output to the core, the bias, the start-up and the divider
+CwVTOP VTOP VSS 100f
+* INA: about 200 um from the mux's output to the error amplifier's non-inverting input
+CwINA INA VSS 30f
+* TB: about 250 um from the core's B tap to the error amplifier's inverting input
+CwTB TB VSS 40f
+* NB_EA: about 300 um from the bias to the error amplifier's tail and the start-up's copy
+CwNB_EA NB_EA VSS 45f
+* NB_FOL: about 500 um from the bias across the macro to the follower's tail and sink
+CwNB_FOL NB_FOL VSS 75f
 .ends eistrim_open

@@ -17,7 +17,7 @@ def listing(rows, current=1e-6):
             f" vdsat {vdsat}\n id {ids}\n")
 
 
-def test_ea_tail_out_of_saturation_by_hand():
+def test_ea_tail_out_of_saturation_by_calculation():
     worst = least_margin(parse_listing(LISTING), UNDER)
     assert worst.name == "m.xdut.xcore.xea.xm5b"
     assert worst.margin == pytest.approx(-0.004, abs=1e-9)

@@ -136,12 +136,12 @@ def test_the_model_in_icarus_follows_its_equation(parameters_folder, rng):
         for temperature, volts in zip(temperatures, table[code]):
             assert volts == pytest.approx(equation(PARAMETERS, GAINS, code, temperature, rng, 1.75, 50e-6), abs=2e-9)
 
-    # at 25 C by hand: the diode and PTAT terms are VEB0 and P0 there
+    # at 25 C by calculation: the diode and PTAT terms are VEB0 and P0 there
     ratio = PARAMETERS[f"RATIO_RNG{rng}"]
     offset = PARAMETERS[f"FOL{rng}_C0"]
-    by_hand = (ratio * (0.7223 + 0.4954 * GAINS[20]) + offset + PARAMETERS[f"SUPPLY_GAIN_RNG{rng}"] * (1.75 - 1.8)
-               + PARAMETERS[f"LOAD_OHM_RNG{rng}"] * 50e-6)
-    assert table[20][temperatures.index(25)] == pytest.approx(by_hand, abs=2e-9)
+    calculated = (ratio * (0.7223 + 0.4954 * GAINS[20]) + offset + PARAMETERS[f"SUPPLY_GAIN_RNG{rng}"] * (1.75 - 1.8)
+                  + PARAMETERS[f"LOAD_OHM_RNG{rng}"] * 50e-6)
+    assert table[20][temperatures.index(25)] == pytest.approx(calculated, abs=2e-9)
     # the range setting and the code move VREF the right way
     assert 0.75 < table[16][temperatures.index(25)] / (0.8 + 0.2 * rng) < 1.05
     assert all(table[code + 1][13] > table[code][13] for code in range(31))

@@ -22,7 +22,7 @@ def test_operating_point_runs_at_the_asked_temperature_not_the_decks():
         assert session.vector(again, "out", 1)[0] == pytest.approx(divider(125), rel=1e-9)
 
 
-def test_temperature_sweep_matches_the_resistor_by_hand():
+def test_temperature_sweep_matches_the_resistor_by_calculation():
     with Session(CASES / "divider_tc.spice") as session:
         temperatures, values = session.temperature_sweep(-40, 125, 5, ["out"])
     assert temperatures == pytest.approx(list(range(-40, 126, 5)))

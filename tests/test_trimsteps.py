@@ -42,7 +42,7 @@ def test_largest_step_at_either_end(at):
     assert result.step_min_pct == pytest.approx(0.2 / middle, rel=1e-9)
 
 
-def test_ends_and_middle_by_hand():
+def test_ends_and_middle_by_calculation():
     # 1 mV steps except 3 mV from code 15 to 16: middle 0.7865 V, code 0 at 0.77 V, code 31 at 0.803 V
     steps_mv = [1.0] * 31
     steps_mv[15] = 3.0

@@ -1,3 +1,3 @@
-# Project set-up for xschem: the kit's own rc, then this folder for our symbols
+# Project set-up for xschem: the kit's own rc, then this folder for the project's symbols
 source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -1,4 +1,4 @@
-* Stand-in for the eistrim top cell, ideal sources and one resistor, VREF known by hand:
+* Stand-in for the eistrim top cell, ideal sources and one resistor, VREF known by calculation:
 * VREF = level(RNG) (1 + standin_error) (1 + (u - 15.5) 0.25 %) R(T) / R(27 C),
 * u the weighted sum of the trim bits, R(T) = 10 k (1 + standin_tc1 dT + standin_tc2 dT^2).
 .subckt eistrim VDD VSS RNG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
