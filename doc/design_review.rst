@@ -2,14 +2,21 @@ Design review of the Eistrim plan
 =================================
 
 The plan (blocks, ports and budgets) was reviewed before any circuit by reviewers who had no part in
-it, working concrete cases through it by hand and, for DR-4 and DR-7, by a device-level ngspice run.
-A second review of the plan added case R2-1, and a review of the first whole circuit (its netlists,
-its runs at the corner crossings, and trim searches with the two poly sheets drawn apart) added
-R3-1 to R3-7. This table keeps each finding: the failing case, its severity, the fix built into the
-circuit (or the reason for none), and the bench or run that covers it. "Now" gives where each one
-stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 7552a51 (the PTAT
-core and the error amplifier extracted from their layouts, every other block as its schematic)
-unless another run is named; a part not built yet stands on ``signoff/pending``.
+it, working concrete cases through it by calculation and, for DR-4 and DR-7, by a device-level
+ngspice run. A second review of the plan added case R2-1, and a review of the first whole circuit
+(its netlists, its runs at the corner crossings, and trim searches with the two poly sheets drawn
+apart) added R3-1 to R3-7. A review of the built specification, after the model, the decoder's
+benches and flow, the planted faults and the datasheet, added R4-1 to R4-14: the netlists, layouts
+and benches read and run again, the records read against the history, and the benches run at corner
+crossings outside the project's set. A review of the plan for steps 5 and 6 (the second curvature
+lever and the chopped error amplifier, in the plan "Eistrim architecture", section "Order of work"),
+before any design work on them, added P5-1 to P5-10; their fixes are in the plan, and their tests
+come with those steps. This table keeps each finding: the failing case, its severity, the fix built
+into the circuit (or the reason for none), and the bench or run that covers it. "Now" gives where
+each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 7552a51
+(the PTAT core and the error amplifier extracted from their layouts, every other block as its
+schematic) unless another run is named; a part not built yet stands on ``signoff/pending``.
+``[figure]`` marks a figure of a run not yet recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +201,221 @@ unless another run is named; a part not built yet stands on ``signoff/pending``.
        code 31 at +0.81 % at least (apart_high, fast) and code 0 at -0.48 % at most (apart_low, slow).
        Crossings: the trim's reach is now 3.770 % at least (``doc/crossings.md``), where the first
        string gave 3.689 %.
+   * - R4-1
+     - The records of the runs outside CI describe an earlier circuit: ``doc/crossings.md`` and
+       ``doc/spread.md`` named commits 4b8a676, 6b24229, 68f53e5 and 182825b of an earlier try,
+       none in this history, from before the cascode Miller amplifier and V_t = 1.2176 V.
+     - serious (the records are the only evidence beyond the three corners)
+     - ``make crossings`` and ``make spread`` rerun on the present circuit; each record names the
+       commit of this history it ran on.
+     - The two records, each commit an ancestor in this history. Now: both records on commit
+       [figure].
+   * - R4-2
+     - The model's agreement is nearly circular: its core block is the whole circuit without the
+       follower, its fit temperatures lie on the comparison grid, and 27 C agrees by construction.
+     - serious (the 1 mV row proves little)
+     - No fix yet. The model's repair comes with the next step of the work: parameters from
+       separate block benches (the core with a servo, ea, rng_div, the follower's offset), fitted
+       off the comparison grid.
+     - ``model`` (row ``model_agreement``), and a fault that moves one block but not the whole
+       circuit's fit, both with that repair. Now: 0.039 mV worst on the present fit, which proves
+       little.
+   * - R4-3
+     - The model's supply and load terms are never compared: the supply term multiplied by -100
+       left the model's sweep byte-identical; its noise density and start-up delay are not held to
+       the transistor rows.
+     - serious (half of the model is unchecked)
+     - No fix yet; with the model's repair in the next step: comparisons at 1.7 and 1.98 V and at
+       0 and 100 uA, and the noise density and the delay held to ``noise`` and ``startup``.
+     - New figures of the ``model`` bench, with that repair.
+   * - R4-4
+     - ``trim_mux_ron`` measured a circuit that no longer exists: the deck drove ideal level
+       sources and a string of 31 equal res_generic_po units, not the built graded res_high_po
+       string.
+     - serious (the row's meaning)
+     - ``benches/trim_mux_ron.sp`` rewritten on the built graded res_high_po string and the decoder
+       as transistors, driven through the top's pins.
+     - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm, every corner). Now: [figure]
+       kohm worst (slow).
+   * - R4-5
+     - Wire loads missing where the project's rules ask for them: no estimates in the start-up,
+       bias or trim mux schematics, nor on VTOP, INA, TB, NB_EA and NB_FOL.
+     - minor
+     - Wire-estimate capacitors beside the nets, as in the follower, at about 0.15 fF/um of metal2
+       with fringe and neighbours: in ``xschem/trim_mux.sch`` (typed out by
+       ``scripts/trim_mux.py``) OUT along the row of 32 switches (200 um, 30 fF) and each select
+       line from the decoder and each tap from the core's string (100 um, 15 fF each); in the top
+       (``spice/eistrim.spice``) VTOP 100 fF, INA 30 fF, TB 40 fF, NB_EA 45 fF and NB_FOL 75 fF;
+       in ``xschem/bias.sch`` and ``xschem/startup.sch`` their own. The drawn core and amplifier
+       carry their extracted capacitance and no estimate.
+     - Reading the schematics, and ``signoff sim signoff/eistrim.toml tc ea_stab psrr loadreg
+       --corner tt,slow,fast --samples 0`` with the mux's and the top's estimates (commit 74457dc)
+       against the same run without them (commit 4aa8d7f): every row holds (the stretch row
+       ``tc_stretch`` is missed as before); ``ea_phase_margin`` 63.7 / 70.6 / 56.8 deg at tt /
+       slow / fast, from 63.1 / 70.0 / 56.2; ``psrr`` 46.10 dB worst (slow, RNG 1) either way;
+       ``load_regulation`` 0.641 mV worst (fast, RNG 0) either way; ``tc`` the same codes and
+       figures, 20.51 ppm/C worst (slow, RNG 0).
+   * - R4-6
+     - A comment and some words claimed what was not run: ``scripts/ptat_core.py`` said that tt
+       trims at code 17, 0.4 % low, and that code 17 lands within 0.01 % of the zero-slope VTOP;
+       docs and comments spoke in the first person in places, and of calculations as done
+       manually.
+     - minor
+     - The comment says what the named run gave: code 16 at tt, -0.025 % of the nominal VREF
+       (``signoff sim signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0`` on commit
+       4aa8d7f, and the same on 74457dc); the claim on the zero-slope VTOP is dropped. Docs and
+       comments speak in the project's own voice ("by calculation", the passive voice). The
+       schematic and the sizes that the generator writes are unchanged byte for byte.
+     - Reading, and a search of the project's files for first-person words and that phrasing.
+   * - R4-7
+     - The logic bench and the model's start-up delay rest on stale or ideal inputs: the decoder's
+       bench reads the committed ``model/eistrim_params.svh``; the delay takes an ideal VTOP ramp
+       from another time origin.
+     - minor
+     - No fix yet; with the model's repair in the next step: parameters fresh from the same CI
+       run, and the delay from the core's own start.
+     - ``logic`` (its failures figure) and the model's delay figure, with that repair.
+   * - R4-8
+     - The model's numerics have no known-answer tests: ``fit_parameters``, ``integrate``, the
+       output derivatives and ``spice_value`` in ``eistrim/model.py``.
+     - minor
+     - No fix yet; with the model's repair in the next step, a known answer for each.
+     - pytest, with that repair.
+   * - R4-9
+     - The core's metal resistance is never simulated: the extraction is of capacitance only; about
+       154 ohm of metal2 under the A tap and 175 ohm under TB run out to straps at the right edge
+       (estimate, about 3 ppm/C); the res_generic_po contacts carry no head resistance in the kit
+       model.
+     - minor
+     - No fix yet; with the core redrawn in step 5: matched, direct returns from the array, and
+       one extraction of those nets with resistance, recorded.
+     - A recorded run with resistance, with the redrawn core.
+   * - R4-10
+     - The pnp array reaches VSS through local interconnect at one corner contact: the bases tied
+       to the collector ring in li, about 10 uA into one contact, tenths of a mV between bases
+       (estimate, mostly PTAT).
+     - minor
+     - No fix yet; with the core redrawn in step 5: a metal1 VSS grid with a contact on every
+       ring, symmetric about Q1.
+     - LVS of ``ptat_core``; ``tc``.
+   * - R4-11
+     - The start-up's release margin is thinnest at a corner never run: sf, -40 C, 1.98 V,
+       resistors high: the pull-up 0.78 uA against a final bias of 1.53 uA (51 %; 33 % at tt);
+       the crossings ran sf at 27 C only.
+     - minor
+     - The crossing sf, -40 C, 1.98 V, resistors and capacitors high (``sf_cold_high_rc_high``)
+       added to ``make crossings``.
+     - ``doc/crossings.md``. Now: ``startup_hold`` at that crossing [figure] mV.
+   * - R4-12
+     - The loop and supply benches covered one code and quiet control pins: ``ea_stab`` ran code 15
+       at RNG 0 only, while the A-tap pole moves with the switch (2.4 to 9.6 kohm); ``psrr`` drove
+       TRIM and RNG from quiet sources, at 100 uA only.
+     - minor
+     - ``ea_stab`` at codes 0, 15 and 31 at both RNG, and ``psrr`` with TRIM and RNG tied to the
+       rippled supply at 0 and 100 uA, each a project row beside the locked one.
+     - ``ea_phase_margin`` and ``psrr`` (locked, code 15) and the two project rows. Now: [figure].
+   * - R4-13
+     - CI took twice the specification's aim: 62 minutes on 8 cores (clean clone of 7552a51)
+       against 30. One ``tc`` run took about 270 s even on the schematic (tt, RNG 0): all 39
+       operating points failed plain Newton and 28 finished only by true gmin stepping; the 66
+       ``tc`` runs were about 38 minutes of CI.
+     - minor (it blocks the next steps' rows and CI's 120-minute limit)
+     - The cause: the error amplifier's first-stage output N1 and the cascode sources D1 and D2
+       reach ground only through channels that are off at Newton's all-zero start, so Newton
+       failed at every point and each operating point came from gmin stepping (about 4 minutes a
+       ``tc`` run at tt). Nodesets on N1, D1 and D2 in every whole-circuit deck let Newton
+       converge alone; no row, corner, sample or fault is dropped.
+     - CI time of the whole run, in the README. Now: ``signoff sim signoff/eistrim.toml tc
+       --corner tt --samples 0 --at rng=0`` in 14.9 s, and at tt, slow and fast (``-j 2``) in
+       25.9 s, on commit 74457dc with other runs on the machine; CI [figure] minutes.
+   * - R4-14
+     - The error amplifier's tail fell under the project's own headroom row at a crossing outside
+       the project's set: fs, 125 C, 1.7 V, resistors and capacitors low, code 15, both RNG, core
+       and amplifier extracted: the tail (nfet_01v8 2/4 um) at VDS 253.5 mV against VDSAT
+       209.5 mV, 44.0 mV against the row's 50. The same corner gave the worst load regulation,
+       0.915 mV of 1, and the worst phase margins, 55.3 deg (ea) and 55.4 deg (follower).
+     - serious (the R3-1 repair held at ff but not at fs)
+     - The tail's headroom mended at its cause, the tail's VDSAT, with the drawing following its
+       schematic; the crossing fs, 125 C, 1.7 V, resistors and capacitors low
+       (``fs_hot_low_rc_low``) added to ``make crossings``.
+     - ``headroom`` (row ``amplifier_headroom``, at least 50 mV) at every crossing, in
+       ``doc/crossings.md``. Now: [figure] mV least.
+   * - P5-1
+     - Lever 2 cannot reach its weight while Q3's emitter is current-fed: at tt, I3 about 1.2 uA
+       and R_NL 15 kohm, VT/I_Q3 (about 32 kohm) sits in series with R_NL, so beta is about 0.9,
+       not 3.1; the constant term VT ln(I2 / (8 I3)) is -16.9 mV (the 8:1 area was left out); the
+       box TC goes only from 18.9 to 16.9 to 17.8 ppm/C at any R_NL from 8 to 60 kohm.
+     - serious (the step misses its budget about twice)
+     - In the plan: beta = R4 / (ln 8 (R_NL + VT/I_Q3 + r_E2)), I3 about 6 to 8 uA, R_NL about 15
+       to 20 kohm (box 8 ppm/C or less in an idealised model of the core); no buffer on VEB3.
+     - A lever bench (the core with Q3 and vi, over I3 and R_NL), ``tc`` and ``tc_stretch``; with
+       step 5.
+   * - P5-2
+     - Choppers in the mirror break the cascode Miller compensation in PH2: Cc returns at D1 and
+       MK1 feeds N1, so with the demodulator in the mirror PH2 routes Cc's current to N1 inverted:
+       C_N1 - A2 Cc is about 0.7 - 14 x 5.1 = -70 pF, a right-half-plane pole near the crossover,
+       while ``.op`` converges there anyway.
+     - serious (the part cannot rest in PH2)
+     - In the plan: the demodulator between the pair's drains and D1/D2; the mirror swapped with
+       N1 kept as the output.
+     - ``ea_stab`` in each static phase; with step 6.
+   * - P5-3
+     - Chopping ripple at VREF 3 to 10 times its budget: with 1 mV of offset (3 sigma), gm1 57 uS
+       and Cc 5.1 pF the triangle is gm1 Vos / (2 f Cc) peak to peak, 17.9 mVpp at 312 kHz; at
+       CLK = 10 MHz / 64 (156 kHz) about 0.5 mVpp at VREF against 50 uVpp.
+     - serious
+     - In the plan: CLK / 16 (625 kHz to 2.5 MHz), a second filter pole if needed; the budget
+       stated at CLK = 10 MHz, slow, cold, 3 sigma.
+     - A transient ripple row; with step 6.
+   * - P5-4
+     - Lever 2 moves V_t, while rng_div and bias were to stay as built: beta k/q of slope at T0
+       lowers V_t by about beta VT0, from 1.2194 to 1.1831 V at the old values and to 1.10 to
+       1.14 V with a working lever; the present taps then give 97 to 385 ppm/C, and the untrimmed
+       VTOP falls 1.6 to 12 %, beyond the trim's reach.
+     - serious
+     - In the plan: V_t found again, R4/R1 re-centred, rng_div re-tapped and the bias resistor
+       re-sized; the graded string typed again with the lever (the step grows about 35 % at a
+       fixed string).
+     - ``tc``, the ``trim`` rows and ``headroom``; with step 5.
+   * - P5-5
+     - Changing the mode or stopping CLK moves VREF by up to 1 % at 3 sigma: trimmed on the mean
+       of the two phases, any static state carries the amplifier's offset, 1.02 % of VREF a mV, so
+       +-0.3 % fails for offsets over 0.29 mV (38 % of parts); a stop in PH2 meets P5-2; a stop in
+       a decoded non-overlap gap leaves both phases low and the loop open.
+     - serious
+     - In the plan: the trim belongs to a mode; CHOP = 0 forces PH1 at once; no frozen state with
+       both phases low; the datasheet states the state with CLK stopped and the step at a change
+       of mode.
+     - Transient rows: CLK stopped in each phase, CHOP toggled, start-up with CHOP = 1 and no
+       CLK; with step 6.
+   * - P5-6
+     - The current pushed into Q2 cuts the start-up hold: about 3 uA into Q2's emitter at about
+       3 uA a branch takes the hold from 21.5 to about 3.6 mV (estimate), under the 5 mV row.
+     - minor
+     - In the plan: vi released only once the core conducts.
+     - ``startup_hold_margin``; with step 5.
+   * - P5-7
+     - A divider without reset stays X in the reset test: Icarus, RTL and gates, CHOP = 1, PH1
+       and PH2 unknown.
+     - minor
+     - In the plan: CHOP = 0 clears the divider; the test powers up with CHOP low.
+     - The reset test; with step 6.
+   * - P5-8
+     - The residual-TC budget did not add up: 0.1 of x3 is about 29 ppm/C at beta 3.9, so +-0.02
+       is about 6; the trim's quantisation adds up to about 4.2.
+     - minor
+     - In the plan: curvature 4 or less, quantisation 4.2 or less, x3 3 ppm/C or less.
+     - ``tc``; with step 5.
+   * - P5-9
+     - Node names clashed with the built core: B is the R4B/R1 junction and C is Q2's emitter;
+       R_NL at B would weigh R4 (1 + 1/ln 8) / R_NL and add I R1 = 54 mV of drive.
+     - minor
+     - In the plan: R_NL from C to E3.
+     - LVS of the redrawn core; with step 5.
+   * - P5-10
+     - The tolerance of the two-phase mean against the chopped transient meets charge injection:
+       INA carries the trim switch (2.2 to 9.6 kohm), TB nothing: 2 f_chop q dR is about 1.8 uV
+       at the input, about 18 uV at VREF, growing with f_chop.
+     - minor
+     - In the plan: a dummy switch in series with TB.
+     - The two-phase mean held against the chopped transient; with step 6.
