@@ -281,3 +281,24 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 - Fix: a VT (T - T0) term in VEB1 (3.2 uV), a cubic P (42 uV, 45 uV of VTOP), and the trimmed
   share's own TC fitted on codes 0 and 31 at six temperatures (end codes within 49 uV of VTOP).
   Same command: the model within 0.029 mV of the transistors at code 16.
+
+## Whole circuit: every operating point through gmin stepping
+- Seen: one `tc` run took 238 s on the schematic (`signoff sim signoff/eistrim.toml tc --schematic
+  --corner tt --samples 0 --at rng=0 -j 1`, commit 1a13e4c), against about 13 s on the circuit of
+  commit 42c5f2a. Its ngspice.log: at every operating point Newton spent its 2000 iterations and
+  failed, dynamic gmin stepping failed at most points, and true gmin stepping finished them. The
+  62-minute CI run of commit 7552a51 spent most of its time there.
+- Cause: Newton starts from zero on every node without a nodeset. There the error amplifier's N1,
+  the gate of its PMOS output device, holds that device fully on and drives VTOP to the supply. The
+  cascode sources D1 and D2 reach ground only through channels that are off at that start.
+  Found by restarting Newton from a converged solution with the nodesets of one group of nodes at
+  a time: those of the error amplifier alone brought the point back in 37 iterations, and N1 with
+  D1 and D2 were enough. At mismatch sample 28 the follower's N1 did the same (the tc runs of that
+  sample took 311 and 380 s in `signoff run signoff/eistrim.toml`, commit 4aa8d7f).
+- Fix: a `.nodeset` of both amplifiers' N1 (VDD - 0.75 V and VDD - 0.7 V) and of D1 and D2
+  (0.6 V) in every whole-circuit deck and in the trim search, beside the existing ones. Each point
+  still solves its own operating point and is still held to its level. The same `tc` run now
+  takes about 12 s, with no gmin stepping at any point of the 62 runs at tt with mismatch samples
+  (`signoff sim signoff/eistrim.toml tc --corner tt --at rng=0,1 -j 6`, 2 minutes, commit 3c226d1,
+  figures unchanged: tc_mismatch 47.04 ppm/C worst). The model's core deck drops its `noopiter`
+  work-around for the same failure.
