@@ -60,7 +60,7 @@ $(BUILD)/trim_dec/trim_dec.spice: $(BUILD)/trim_dec/trim_dec.v scripts/trim_dec_
 # target fails at the end if any did. The tables are build/crossings/*/spec/table.md.
 CROSSING_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs,sf_cold_high_rc_high,fs_hot_low_rc_low
-CROSSING_BENCHES := tc trim psrr noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron
+CROSSING_BENCHES := tc trim psrr psrr_load noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron
 CROSSINGS_CONFIG := crossings/crossings.toml
 # 3 x 0.289 mV, ea_offset_sigma of the present amplifier's schematic (ea_vos, 30 samples at tt;
 # 0.335 mV extracted), and 3 x 0.337 mV of the first amplifier's

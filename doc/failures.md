@@ -143,7 +143,7 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
 
 ## Trim out of reach with the poly sheets apart
 - Seen: `python3 -m eistrim.spread --rng 0 --case drawn --case apart_high --case apart_low --corner tt`
-  on the first circuit (commit 6b24229 with eistrim/spread.py added; f = 0.5 of R4 in
+  on the first circuit (commit 6b24229 of an earlier try, not in this history, with eistrim/spread.py added; f = 0.5 of R4 in
   res_generic_po, trim string in res_generic_po), RNG 0, tt.
   With res_high_po at +10.5 % and res_generic_po at -7.5 % (3 sigma each, apart) the middle of the
   codes read -3.48 % on nominal devices and code 31 only -0.53 %, so no code reached 0.8 V; 27 of
@@ -172,8 +172,8 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   straight units a branch) and R4 97.3 kohm, which centres the codes 0.4 % under nominal at tt so
   that the slow corner's high reading and the fast corner's low one share the reach. The same dev
   run at R4 97.2 kohm read -2.16 % to +2.25 % with the sheets apart at all three corners, code 31
-  at least +1.40 % and code 0 at most -1.72 %. In the recorded `make spread` at commit 182825b (doc/spread.md),
-  every one of its 618 searches found a code: with the sheets apart and the mismatch samples, code
+  at least +1.40 % and code 0 at most -1.72 %. In a `make spread` at commit 182825b of an earlier try (not in this
+  history; the run on the present circuit is `doc/spread.md`), every one of its 618 searches found a code: with the sheets apart and the mismatch samples, code
   31 read at least +0.59 % (fast) and code 0 at most -1.00 % (slow), and with both sheets drawn for
   each sample the middle spread -0.21 +- 2.12 % (3 sigma) at tt.
   Cost: `tc` at nominal devices moved from 19.2 / 17.8 / 17.5 ppm/C (tt / slow / fast) to 20.0 /
