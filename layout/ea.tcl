@@ -1,4 +1,4 @@
-# Error amplifier layout: the kit's device generators, placed in rows and wired by hand.
+# Error amplifier layout: the kit's device generators, placed in rows and wired in metal by the procedures below.
 # Run from the project's root; writes build/layout/ea.gds.
 
 drc off
@@ -166,10 +166,10 @@ set yE 104.5
 set y5 120.5
 set yF 133.5
 
-# nfets of the tail and the cascode bias, each one bias unit
-device M5A sky130_fd_pr__nfet_01v8 2 4 1 [expr {$x0 + 38.5}] $y0
-device M5B sky130_fd_pr__nfet_01v8 2 4 1 [expr {$x0 + 46.0}] $y0
-device MB sky130_fd_pr__nfet_01v8 2 4 1 [expr {$x0 + 60.0}] $y0
+# nfets of the tail and the cascode bias: M5A, M5B and MB one bias unit (4/4) each, MQ 2/4
+device M5A sky130_fd_pr__nfet_01v8 4 4 1 [expr {$x0 + 38.5}] $y0
+device M5B sky130_fd_pr__nfet_01v8 4 4 1 [expr {$x0 + 46.0}] $y0
+device MB sky130_fd_pr__nfet_01v8 4 4 1 [expr {$x0 + 60.0}] $y0
 device MQ sky130_fd_pr__nfet_01v8 2 4 1 [expr {$x0 + 67.5}] $y0
 
 # input pair: 6 fingers a unit between two dummies, A B over B A

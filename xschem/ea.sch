@@ -67,23 +67,23 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 lab=D2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l39 lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5A L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l42 lab=NB}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
-T {tail 2 x the bias unit (3.2 uA at tt) in the bias diode's geometry 2/4} 50 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5B L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 2 x the bias unit (3.3 uA at tt) in the bias diode's geometry 4/4: W/L 1 keeps VDSAT near 156 mV at fs, 125 C, 1.7 V, where TAIL sits at 0.25 V (2/4 left 44 mV)} 50 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5B L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l46 lab=NB}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l49 lab=PB}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l50 lab=NB}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l52 lab=VSS}
-T {one bias unit for the cascode gate} 850 160 0 0 0.2 0.2 {}
+T {one bias unit (4/4) for the cascode gate} 850 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l53 lab=PB}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l54 lab=PB}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l61 lab=VC}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l62 lab=VC}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l63 lab=Q}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l64 lab=VSS}
-T {VC = VGS(MQ) + VGS(MKD): D1 sits 0.23 to 0.26 V over TAIL and the cascodes keep 0.2 V or more at slow, cold, 1.7 V} 1050 -240 0 0 0.2 0.2 {}
+T {VC = VGS(MQ) + VGS(MKD), MQ 2/4 at a quarter unit: D1 sits 0.23 to 0.26 V over TAIL and the cascodes keep 0.2 V or more at slow, cold, 1.7 V} 1050 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MQ L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l65 lab=Q}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l66 lab=Q}
