@@ -209,7 +209,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``make crossings`` and ``make spread`` rerun on the present circuit; each record names the
        commit of this history it ran on.
      - The two records, each commit an ancestor in this history. Now: both records on commit
-       [figure].
+       e8279e1: every binding row and every project row met at all nine crossings, and the
+       start-up ramps and offsets settled (``doc/crossings.md``); 618 trim searches, both RNG,
+       none failed (``doc/spread.md``).
    * - R4-2
      - The model's agreement is nearly circular: its core block is the whole circuit without the
        follower, its fit temperatures lie on the comparison grid, and 27 C agrees by construction.
@@ -305,7 +307,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - minor
      - The crossing sf, -40 C, 1.98 V, resistors and capacitors high (``sf_cold_high_rc_high``)
        added to ``make crossings``.
-     - ``doc/crossings.md``. Now: ``startup_hold`` at that crossing [figure] mV.
+     - ``doc/crossings.md``. Now: the injector holds the taps 21.4 mV apart at that crossing
+       (``startup_hold``, at least 5 mV; commit e8279e1), and 10.6 mV at ss_cold_low_rc_low, the
+       least of any crossing.
    * - R4-12
      - The loop and supply benches covered one code and quiet control pins: ``ea_stab`` ran code 15
        at RNG 0 only, while the A-tap pole moves with the switch (2.4 to 9.6 kohm); ``psrr`` drove
@@ -323,8 +327,10 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - The cause: the error amplifier's first-stage output N1 and the cascode sources D1 and D2
        reach ground only through channels that are off at Newton's all-zero start, so Newton
        failed at every point and each operating point came from gmin stepping (about 4 minutes a
-       ``tc`` run at tt). Nodesets on N1, D1 and D2 in every whole-circuit deck let Newton
-       converge alone; no row, corner, sample or fault is dropped.
+       ``tc`` run at tt); at two mismatch samples the follower's N1 did the same. Nodesets on
+       both amplifiers' N1 and on D1 and D2 in every whole-circuit deck and the trim search let
+       Newton converge alone; each point still solves its own operating point and keeps its level
+       check, and no row, corner, sample or fault is dropped (``doc/failures.md``).
      - CI time of the whole run, in the README. Now: ``signoff sim signoff/eistrim.toml tc
        --corner tt --samples 0 --at rng=0`` in 14.9 s, and at tt, slow and fast (``-j 2``) in
        25.9 s, on commit 74457dc with other runs on the machine; CI [figure] minutes.
@@ -335,9 +341,14 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        209.5 mV, 44.0 mV against the row's 50. The same corner gave the worst load regulation,
        0.915 mV of 1, and the worst phase margins, 55.3 deg (ea) and 55.4 deg (follower).
      - serious (the R3-1 repair held at ff but not at fs)
-     - The tail's headroom mended at its cause, the tail's VDSAT, with the drawing following its
-       schematic; the crossing fs, 125 C, 1.7 V, resistors and capacitors low
-       (``fs_hot_low_rc_low``) added to ``make crossings``.
+     - The tail's headroom mended at its cause, the tail's VDSAT: every device of the NB_EA bias
+       family (the bias diode, the tails, the cascode bias, the follower's bias copy and the
+       start-up's sense) from 2/4 to 4/4 um, every current ratio kept, and RB from 300 to 336 um
+       to hold the unit current; the drawing follows its schematic (LVS matched). The crossing
+       fs, 125 C, 1.7 V, resistors and capacitors low (``fs_hot_low_rc_low``) is added to
+       ``make crossings``. Cost: the start-up releases about 25 mV lower in VTOP, so the
+       injector's hold margin at ss, -40 C, 1.7 V, resistors low fell from 16.5 to 10.6 mV
+       (limit 5).
      - ``headroom`` (row ``amplifier_headroom``, at least 50 mV) at every crossing, in
        ``doc/crossings.md``. Now: [figure] mV least.
    * - P5-1

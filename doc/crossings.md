@@ -1,12 +1,9 @@
 # Corner crossings and start-up beyond the 10 us ramp
 
-The commits that this record names are of an earlier try, whose work came into this history as
-one commit (2994b1a); they are not in this history, and the runs were not made again on it.
-
 The sign-off corners put every extreme together: slow is ss, 1.7 V, -40 C with high resistors and
 capacitors, and fast is ff, 1.98 V, 125 C with low ones. A circuit can pass both and still fail where
 the specification's ranges meet the other way round, for example fast transistors at the low supply
-and the hot end. We run every block's shortest bench, and `tc` at both RNG settings, once at each of
+and the hot end. Every block's shortest bench, and `tc` at both RNG settings, is run once at each of
 these crossings, outside CI:
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
@@ -18,75 +15,84 @@ these crossings, outside CI:
 | ff_cold_low | ff | 1.7 V | -40 C | nominal |
 | sf | sf | 1.8 V | 27 C | nominal |
 | fs | fs | 1.8 V | 27 C | nominal |
+| sf_cold_high_rc_high | sf | 1.98 V | -40 C | high |
+| fs_hot_low_rc_low | fs | 1.7 V | 125 C | low |
 
-The corners are defined in `crossings/crossings.toml`, which includes the project's sign-off
-configuration and adds them, so CI (which runs every configuration in `signoff/`) never runs them.
+The last two were added after a review of the built circuit. At sf_cold_high_rc_high the start-up's
+pull-up is at its largest against the final bias current that releases it (design review R4-11),
+and at fs_hot_low_rc_low the error amplifier's tail had the least headroom and the load regulation
+its worst figure (R4-14). The corners are defined in `crossings/crossings.toml`, which includes the
+project's sign-off configuration and adds them, so CI (which runs every configuration in
+`signoff/`) never runs them.
 
     make crossings            # at most 2 runs at once; JOBS=8 make crossings for more
 
-The target runs the benches below at the seven corners, nominal devices (no mismatch samples), and
+The target runs the benches below at the nine corners, nominal devices (no mismatch samples), and
 then the start-up runs of the last section. Every group runs even when an earlier one misses a row,
 and the target fails at the end if any missed. The tables that signoff writes are
 `build/crossings/corners/spec/table.md`, `build/crossings/ramps/spec/table.md` and
-`build/crossings/offsets/spec/table.md`. In the run recorded here the three groups were started by
-hand with the target's own `signoff sim` commands, 4 runs at once each and side by side: the corners
-took 34 minutes, the ramps 5 and the offset runs 1.
+`build/crossings/offsets/spec/table.md`.
 
-The benches are `tc` and `trim` (PTAT core, trim string, trim multiplexer and decoder), `psrr` and
-`noise` (range divider, filter, follower), `loadreg`, `ea_stab` (error amplifier), `fol_stab`
-(follower), `headroom` (both amplifiers), `startup_hold` (start-up) and `trim_mux_ron` (trim
-switch). `tc` and `trim` trim and step the codes at 27 C and sweep the temperature themselves, so
-for them only the process, the supply and the passives of a corner count. This is why ff_hot_low and
-ff_cold_low give the same figures there.
+The benches are `tc` and `trim` (PTAT core, trim string, trim multiplexer and decoder), `psrr`,
+`psrr_load` and `noise` (range divider, filter, follower), `loadreg`, `ea_stab` (error amplifier, at
+codes 0, 15 and 31), `fol_stab` (follower), `headroom` (both amplifiers), `startup_hold` (start-up)
+and `trim_mux_ron` (trim switch). `tc` and `trim` trim and step the codes at 27 C and sweep the
+temperature themselves, so for them only the process, the supply and the passives of a corner
+count. This is why ff_hot_low and ff_cold_low give the same figures there.
 
 ## Results
 
-All figures below are from the corners group of `make crossings` on commit 4b8a676 (`signoff sim crossings/crossings.toml
-tc trim psrr noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron --corner
-ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs --samples 0 -j 4`),
-with the PTAT core and the error amplifier extracted from their layouts and every other block as its
-schematic, as in the sign-off runs. Where a row has two figures at a corner they are the least and
-the greatest over RNG (and, for `fol_stab`, the 0 and 100 uA loads). Every run converged and passed
-its level check, and every binding row is met at every crossing.
+All figures below are from `make crossings JOBS=4` on commit e8279e1 (the corners group is
+`signoff sim crossings/crossings.toml tc trim psrr psrr_load noise loadreg ea_stab fol_stab headroom
+startup_hold trim_mux_ron --corner ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,
+ff_cold_low,sf,fs,sf_cold_high_rc_high,fs_hot_low_rc_low --samples 0 -j 4`, 252 runs in about 6
+minutes), with the PTAT core and the error amplifier extracted from their layouts and every other
+block as its schematic, as in the sign-off runs. Where a row has two figures at a corner they are
+the least and the greatest over RNG (and, for `fol_stab` and `psrr_load`, the 0 and 100 uA loads,
+and for `ea_stab` the three codes). The table is typed out from the run's
+`build/crossings/corners/spec/values.csv` by `scripts/crossings_table.py`. Every run converged and
+passed its level check, and every binding row and every row of the project's own is met at every
+crossing.
 
-| Row | Limit | ss_cold_high | ff_hot_low | ss_cold_low_rc_low | ff_hot_high_rc_high | ff_cold_low | sf | fs |
-|---|---|---|---|---|---|---|---|---|
-| VREF after trim (%) | +-0.3 | 0.076 to 0.081 | -0.116 to -0.113 | 0.072 to 0.077 | 0.021 to 0.025 | -0.116 to -0.113 | 0.016 to 0.020 | 0.052 to 0.056 |
-| TC (ppm/C) | 30 max | 19.90 to 19.96 | 21.25 to 21.41 | 21.55 to 21.60 | 20.02 to 20.20 | 21.25 to 21.41 | 23.97 to 24.03 | 21.82 to 22.14 |
-| PSRR at 10 kHz (dB) | 40 min | 47.9 | 45.8 | 49.0 to 49.2 | 44.4 | 47.8 to 47.9 | 47.3 to 47.4 | 46.7 |
-| Noise (uVrms) | 150 max | 51.5 to 63.6 | 60.9 to 74.7 | 50.3 to 61.9 | 62.2 to 76.2 | 61.2 to 75.9 | 78.1 to 96.9 | 46.3 to 56.5 |
-| Load regulation (mV) | 1 max | 0.327 to 0.328 | 0.684 to 0.690 | 0.310 to 0.314 | 0.724 to 0.733 | 0.369 to 0.372 | 0.377 to 0.381 | 0.443 to 0.444 |
-| Error amplifier phase margin (deg) | 45 min | 66.4 | 61.2 | 63.1 | 65.0 | 64.0 | 64.8 | 60.7 |
-| Follower phase margin (deg) | 45 min | 69.9 to 75.6 | 61.5 to 68.4 | 63.3 to 68.9 | 66.9 to 73.8 | 66.1 to 72.6 | 66.7 to 73.3 | 62.6 to 69.0 |
-| Smallest trim step (%) | 0.2 min | 0.2444 to 0.2445 | 0.2434 to 0.2435 | 0.2458 to 0.2459 | 0.2430 | 0.2434 to 0.2435 | 0.2441 | 0.2439 |
-| Largest trim step (%) | 0.3 max | 0.2449 | 0.2440 | 0.2468 to 0.2469 | 0.2434 | 0.2440 | 0.2446 | 0.2444 |
-| Code 0 against mid (%) | -3.75 max | -3.792 to -3.791 | -3.776 to -3.775 | -3.815 to -3.814 | -3.770 to -3.769 | -3.776 to -3.775 | -3.787 to -3.786 | -3.783 to -3.782 |
-| Code 31 against mid (%) | 3.75 min | 3.793 to 3.794 | 3.779 to 3.780 | 3.821 to 3.822 | 3.770 to 3.771 | 3.779 to 3.780 | 3.789 to 3.789 | 3.785 to 3.786 |
-| Trim switch on resistance (kohm) | 20 max | 2.22 | 4.21 | 9.58 | 2.37 | 4.21 | 3.45 | 3.61 |
-| Tap difference held by the injector (mV) | 5 min | 20.5 | 34.9 | 16.5 | 28.9 | 20.7 | 29.6 | 26.4 |
-| Least VDS - VDSAT, both amplifiers (mV) | 50 min | 108.7 to 241.3 | 96.0 | 97.5 to 181.7 | 109.1 | 140.0 to 180.4 | 143.9 to 144.2 | 111.3 to 170.4 |
-| Stretch: noise (uVrms) | 90 max | 51.5 to 63.6 | 60.9 to 74.7 | 50.3 to 61.9 | 62.2 to 76.2 | 61.2 to 75.9 | 78.1 to 96.9 | 46.3 to 56.5 |
+| Row | Limit | ss_cold_high | ff_hot_low | ss_cold_low_rc_low | ff_hot_high_rc_high | ff_cold_low | sf | fs | sf_cold_high_rc_high | fs_hot_low_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VREF after trim (%) | +-0.3 | 0.077 to 0.082 | -0.117 to -0.114 | 0.074 to 0.078 | 0.020 to 0.024 | -0.117 to -0.114 | 0.015 to 0.019 | 0.053 to 0.057 | -0.089 to -0.084 | 0.050 to 0.054 |
+| TC (ppm/C) | 30 max | 19.98 to 20.03 | 21.06 to 21.22 | 21.65 to 21.70 | 19.90 to 20.07 | 21.06 to 21.22 | 24.04 to 24.09 | 21.16 to 21.47 | 21.42 to 21.47 | 19.27 to 19.33 |
+| PSRR at 10 kHz, code 15, 100 uA (dB) | 40 min | 48.0 | 45.9 | 49.0 to 49.3 | 44.5 | 47.8 to 47.9 | 47.3 to 47.4 | 46.8 | 46.7 to 46.8 | 47.4 to 47.5 |
+| PSRR at 10 kHz, 0 and 100 uA (dB) | 40 min | 48.0 | 45.9 | 49.0 to 49.3 | 44.5 | 47.8 to 47.9 | 47.3 to 47.4 | 46.8 to 46.9 | 46.7 to 46.8 | 47.3 to 47.5 |
+| Noise (uVrms) | 150 max | 51.5 to 63.6 | 60.8 to 74.5 | 50.2 to 61.8 | 62.1 to 76.1 | 61.3 to 75.9 | 78.1 to 96.9 | 46.2 to 56.4 | 83.5 to 104.0 | 50.0 to 60.6 |
+| Load regulation (mV) | 1 max | 0.326 to 0.327 | 0.680 to 0.686 | 0.308 to 0.312 | 0.721 to 0.730 | 0.370 to 0.373 | 0.376 to 0.381 | 0.440 to 0.441 | 0.353 to 0.355 | 0.882 to 0.898 |
+| Error amplifier phase margin, codes 0, 15, 31 (deg) | 45 min | 65.7 to 67.9 | 60.6 to 62.9 | 62.2 to 64.7 | 64.6 to 66.5 | 63.5 to 65.8 | 64.2 to 66.4 | 60.2 to 62.4 | 69.5 to 71.5 | 54.3 to 56.9 |
+| Follower phase margin (deg) | 45 min | 69.9 to 75.6 | 61.5 to 68.4 | 63.3 to 68.9 | 66.9 to 73.8 | 66.1 to 72.5 | 66.7 to 73.3 | 62.7 to 69.0 | 75.9 to 82.3 | 55.6 to 61.6 |
+| Smallest trim step (%) | 0.2 min | 0.2444 | 0.2434 | 0.2458 to 0.2459 | 0.2430 | 0.2434 | 0.2441 | 0.2438 to 0.2439 | 0.2436 to 0.2437 | 0.2452 to 0.2453 |
+| Largest trim step (%) | 0.3 max | 0.2448 to 0.2449 | 0.2440 | 0.2468 to 0.2469 | 0.2433 to 0.2434 | 0.2440 | 0.2446 | 0.2444 | 0.2440 | 0.2463 |
+| Code 0 against mid (%) | -3.75 max | -3.791 to -3.790 | -3.776 to -3.775 | -3.814 | -3.770 to -3.769 | -3.776 to -3.775 | -3.786 to -3.785 | -3.783 to -3.782 | -3.780 | -3.806 to -3.805 |
+| Code 31 against mid (%) | 3.75 min | 3.793 | 3.778 to 3.779 | 3.821 | 3.770 | 3.778 to 3.779 | 3.788 to 3.789 | 3.785 to 3.786 | 3.779 to 3.780 | 3.813 |
+| Trim switch on resistance (kohm) | 20 max | 1.98 | 2.48 | 6.69 | 1.82 | 3.37 | 2.42 | 2.54 | 1.65 | 2.85 |
+| Tap difference held by the injector (mV) | 5 min | 21.4 | 36.5 | 10.6 | 29.0 | 18.2 | 29.2 | 27.7 | 21.4 | 36.7 |
+| Least VDS - VDSAT, both amplifiers (mV) | 50 min | 108.1 to 242.2 | 142.2 to 146.5 | 96.5 to 180.7 | 155.0 | 140.7 to 180.0 | 143.9 to 144.3 | 109.8 to 212.2 | 151.9 to 154.2 | 90.7 to 96.3 |
+| Stretch: noise (uVrms) | 90 max | 51.5 to 63.6 | 60.8 to 74.5 | 50.2 to 61.8 | 62.1 to 76.1 | 61.3 to 75.9 | 78.1 to 96.9 | 46.2 to 56.4 | 83.5 to 104.0 | 50.0 to 60.6 |
+| Stretch: TC (ppm/C) | 12 max | 19.98 to 20.03 | 21.06 to 21.22 | 21.65 to 21.70 | 19.90 to 20.07 | 21.06 to 21.22 | 24.04 to 24.09 | 21.16 to 21.47 | 21.42 to 21.47 | 19.27 to 19.33 |
 
-The only figure over a limit is the noise stretch (90 uVrms, which gates nothing), at sf with
-RNG = 1 (96.9 uVrms). The binding noise row (150 uVrms) is met everywhere. TC is worst at sf
-(24.0 ppm/C) and the trim's reach is least at ff_hot_high_rc_high (3.770 % either way).
+Both stretch rows are missed somewhere, and neither gates anything. The TC stretch (12 ppm/C) is
+missed everywhere, as at the sign-off corners: the resistor-ratio correction leaves about 18 ppm/C
+of curvature (design review DR-3), and TC is worst at sf (24.1 ppm/C, RNG 1). The noise stretch
+(90 uVrms) is missed at sf (96.9 uVrms) and at sf_cold_high_rc_high (104.0 uVrms), both at RNG = 1.
+The binding noise row (150 uVrms) is met everywhere.
 
-## Misses of the first run, and their fixes
+The two added crossings:
 
-The first run of the target, on the circuit before the drawings (the range divider, core and error
-amplifier of commit 6b24229, all schematic), missed two rows:
+- sf_cold_high_rc_high: the injector still holds the taps 21.4 mV apart with the error amplifier's
+  output device off (`startup_hold`, at least 5 mV), and the headroom is 151.9 mV at least.
+- fs_hot_low_rc_low: the least VDS - VDSAT over both amplifiers is 90.7 mV (RNG 0), now at the
+  follower's tail; the error amplifier's tail has 96.4 mV. Before the NB_EA bias family was widened
+  (commit 4aa8d7f, `signoff sim crossings/crossings.toml headroom --corner fs_hot_low_rc_low`) the
+  tail had 44.0 mV, under the row's 50 (`doc/failures.md`). Load regulation is 0.898 mV at RNG 0,
+  the worst of any corner and within the 1 mV limit, and the error amplifier's least phase margin,
+  54.3 deg (code 0), is the least of any corner.
 
-- The trim's reach at fast transistors with nominal or high resistors: code 0 and code 31 at
-  -3.696 % and +3.689 % of the mid value at ff and 1.7 V, and -3.746 % and +3.746 % at
-  ff_hot_high_rc_high, against 3.75 %. The whole scale shrank while the steps stayed even, because
-  the trim string was res_generic_po and R1 res_high_po, so the string's share moved with the
-  sheets' ratio (design review R3-7). The string is now res_high_po like R1 (`doc/failures.md`,
-  "Trim out of reach with the poly sheets apart"), and the same crossings give 3.770 % at least.
-- The headroom row at the hot end with fast transistors: 14.3 mV at ff_hot_low and 28.5 mV at
-  ff_hot_high_rc_high, at a tail device of the error amplifier (design review R3-1). The pair is now
-  180/5 um, and the least margin at those crossings is 96.0 and 109.1 mV.
-
-Both cases stay in the target, which reruns them with every other crossing.
+The least start-up hold margin is now at ss_cold_low_rc_low, 10.6 mV: the wider bias diode lowered
+the VTOP at which the injector lets go (it was 16.5 mV there before).
 
 ## Start-up beyond the 10 us ramp
 
@@ -96,11 +102,11 @@ and an offset of the error amplifier in the wrong direction works against the in
 reference is also started once from a 1 ms and from a 10 ms supply ramp at slow and at fast, and at
 slow from the 10 us ramp with the error amplifier's offset at 3 sigma either way. The offset is a
 voltage source in series with the error amplifier's non-inverting input, placed in the bench through
-the INA and EAINP ports of `eistrim_open`. Two offsets are run: 0.867 mV, three times the 0.289 mV
-that `ea_offset_sigma` measured on the present amplifier (`signoff sim signoff/eistrim.toml ea_vos
---corner tt --samples 30`, schematic), and 1.011 mV, three times the first amplifier's 0.337 mV. All
-runs are at RNG = 1, where the start at slow is the slowest (`startup`), and at the untrimmed mid
-code 15.
+the INA and EAINP ports of `eistrim_open`. Two offsets are run, 0.867 mV and 1.011 mV, which bracket
+three times the 0.321 mV that `ea_offset_sigma` gives on the present amplifier (`signoff sim
+signoff/eistrim.toml ea_vos --corner tt`, 30 samples, amplifier extracted). All runs are at RNG = 1,
+where the start at slow is the slowest (`startup`), and at the untrimmed mid code 15, with the ADC
+reference input as a resistive load of 100 uA at VREF's level and 20 pF.
 
     make startup-ramps
 
@@ -110,25 +116,29 @@ crossings/crossings.toml startup_ramp --corner slow,fast --at rng=1 --at ramp=1m
 past the end of its ramp and prints how late VREF settles to within 0.1 % of its final value after
 the ramp ends (zero when it settled during the ramp), VREF's final error, and the injector's last
 current. A run that does not settle with 100 us to spare, or ends off its level, prints an error and
-fails. The figures below are from commit 4b8a676, the core and the amplifier extracted.
+fails. The figures below are from the same `make crossings JOBS=4` on commit e8279e1, the core and
+the amplifier extracted; the eight runs took about 4 minutes, 4 at once.
 
 | Case | Corner | Settled at (from the ramp's start) | Late after the ramp (us, 500 max) | Final error (%, +-5) | Injector (pA, 1000 max) |
 |---|---|---|---|---|---|
-| 1 ms ramp | slow | 0.989 ms | 0 | -0.124 | 0.48 |
-| 10 ms ramp | slow | 7.960 ms | 0 | -0.124 | 0.48 |
-| 1 ms ramp | fast | 0.786 ms | 0 | -0.737 | 19.9 |
-| 10 ms ramp | fast | 6.859 ms | 0 | -0.737 | 19.9 |
-| 10 us ramp, offset -1.011 mV | slow | 296.5 us | 286.5 | -1.152 | 0.52 |
-| 10 us ramp, offset -0.867 mV | slow | 296.6 us | 286.6 | -1.005 | 0.59 |
-| 10 us ramp, offset +0.867 mV | slow | 297.4 us | 287.4 | +0.755 | 0.53 |
-| 10 us ramp, offset +1.011 mV | slow | 297.4 us | 287.4 | +0.900 | 0.61 |
+| 1 ms ramp | slow | 0.986 ms | 0 | -0.124 | 0.48 |
+| 10 ms ramp | slow | 7.966 ms | 0 | -0.124 | 0.49 |
+| 1 ms ramp | fast | 0.788 ms | 0 | -0.732 | 19.9 |
+| 10 ms ramp | fast | 6.862 ms | 0 | -0.732 | 19.9 |
+| 10 us ramp, offset -1.011 mV | slow | 296.7 us | 286.7 | -1.152 | 0.42 |
+| 10 us ramp, offset -0.867 mV | slow | 296.7 us | 286.7 | -1.005 | 0.63 |
+| 10 us ramp, offset +0.867 mV | slow | 297.5 us | 287.5 | +0.754 | 0.38 |
+| 10 us ramp, offset +1.011 mV | slow | 297.6 us | 287.6 | +0.899 | 1.27 |
 
 Every case settles, reaches its level and lets the injector go. With the slow ramps the reference is
 up and settled while the supply is still rising, at both corners. An offset of 3 sigma either way
 moves the settling time from the 10 us ramp by less than 1 us and shifts the untrimmed VREF by about
 1 % (the offset times the loop's gain to VREF), well inside the trim's range.
 
-On the first circuit (commit 6b24229, the gate-capacitance amplifier) the same runs were much
-slower to simulate: the 1 ms ramp at slow took about 22 minutes and settled 206 us after the ramp,
-and the 10 ms ramp at slow was stopped after 75 minutes without a figure. With the cascode Miller
-amplifier the eight ramp and offset runs of this record finished in 6 minutes.
+## Earlier records
+
+An earlier try's runs of this record (commits 4b8a676 and 6b24229, not in this history, on a
+circuit before the cascode Miller amplifier) found two misses that stay in the target: the trim's
+reach with fast transistors while the trim string was res_generic_po (3.689 % against 3.75; the
+string is now res_high_po like R1, design review R3-7), and the error amplifier's tail headroom at
+ff_hot_low (14.3 mV against 50; the pair is now 180/5 um, R3-1). Both crossings are met above.

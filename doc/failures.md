@@ -302,3 +302,19 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   (`signoff sim signoff/eistrim.toml tc --corner tt --at rng=0,1 -j 6`, 2 minutes, commit 3c226d1,
   figures unchanged: tc_mismatch 47.04 ppm/C worst). The model's core deck drops its `noopiter`
   work-around for the same failure.
+
+## Error amplifier tail short of headroom at fs, 125 C, 1.7 V
+- Seen: `headroom` at the crossing fs, 125 C, 1.7 V, resistors and capacitors low, code 15, core
+  and amplifier extracted (`signoff sim crossings/crossings.toml headroom --corner
+  fs_hot_low_rc_low --samples 0`, commit 4aa8d7f): the tail (nfet_01v8 2/4 um, about 1.75 uA)
+  at VDS 253.5 mV against VDSAT 209.5 mV, 44.0 mV against the row's 50, both RNG.
+- Cause: every device of the NB_EA bias family was 2/4 um (W/L 0.5), so the tail ran in moderate
+  inversion with a large VDSAT, while the sense taps' common mode, less the pair's VGS at 125 C,
+  left TAIL at 0.25 V. The fix at ff (R3-1) had only moved the pair.
+- Fix: the whole family at 4/4 um (the bias diode MD1, the follower's bias copy MF1, the tails
+  M5A/M5B, the cascode bias MB and the start-up's sense MNS), so every current ratio stays, and RB
+  from 300 to 336 um to hold the unit current at 1.68 uA (tt); the drawing follows (LVS matched).
+  Same command: VDSAT 155.8 mV, 96.4 mV of headroom at the tail; 90.7 mV least over every
+  crossing and corner (the follower's tail). Cost: the lower diode VGS releases the start-up about
+  25 mV lower in VTOP, and the tap difference held by the injector fell from 16.5 to 10.6 mV at
+  ss, -40 C, 1.7 V, resistors low (limit 5) and from 21.0 to 18.0 mV at slow.
