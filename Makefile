@@ -14,7 +14,7 @@ all: netlists decoder
 # every configuration in signoff/ (the locked limits are included by them, not run on their own)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
-TYPICAL := tc trim psrr noise loadreg iq ea_vos fol_vos ea_stab fol_stab headroom startup startup_hold trim_mux_ron
+TYPICAL := tc trim psrr psrr_load noise loadreg iq ea_vos fol_vos ea_stab fol_stab headroom startup startup_hold trim_mux_ron
 
 # signoff sim prints nothing until its last run ends, so a watcher prints the runs started each minute
 # $(1): the command, $(2): its --out folder
