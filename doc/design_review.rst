@@ -179,9 +179,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``make spread`` draws both sheets (and the high_po head) apart with the 30 mismatch
        samples at tt, and runs each corner's own sheets and the two 3-sigma apart cases at tt,
        slow and fast. R4 97.3 kohm centres the codes on that spread rather than on tt alone.
-     - ``doc/spread.md`` (309 searches at RNG 0 on commit 68f53e5, 0 failed; the drawn
-       sheets at tt give +0.08 +- 1.65 % untrimmed, 3 sigma). An earlier run at commit 182825b, before
-       the Miller amplifier, covered both RNG settings and found RNG 1 within 0.04 % of RNG 0.
+     - ``doc/spread.md`` (618 searches at both RNG on commit e8279e1, 0 failed; the drawn
+       sheets at tt give +0.08 +- 1.65 % untrimmed at RNG 0 and +0.08 +- 1.66 % at RNG 1, 3
+       sigma).
    * - R3-6
      - The trim string's shortest res_generic_po unit (1.645 um) was under the generator's least
        length (1.65 um).
@@ -197,10 +197,11 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - The string is res_high_po like R1: 31 graded units hang across one high_po section of R4A,
        each unit 30 steps, so the tap still moves by one 0.25 % step. f went from 0.5 to 0.23, and
        V_t, the divider and R4 were found again (``doc/failures.md``).
-     - ``make spread`` with the two apart cases at every corner: 0 of 309 searches failed,
-       code 31 at +0.81 % at least (apart_high, fast) and code 0 at -0.48 % at most (apart_low, slow).
-       Crossings: the trim's reach is now 3.770 % at least (``doc/crossings.md``), where the first
-       string gave 3.689 %.
+     - ``make spread`` with the two apart cases at every corner (commit e8279e1): 0 of 618
+       searches failed, code 31 at +0.80 % at least (apart_high, fast) and code 0 at -0.48 % at
+       most (apart_low, slow). Crossings (same commit): the trim's reach is 3.770 % at least
+       (``doc/crossings.md``), where the first string gave 3.689 % in an earlier try's run (commit
+       6b24229, not in this history).
    * - R4-1
      - The records of the runs outside CI describe an earlier circuit: ``doc/crossings.md`` and
        ``doc/spread.md`` named commits 4b8a676, 6b24229, 68f53e5 and 182825b of an earlier try,

@@ -55,7 +55,7 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-7552a51 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
+766b2b0 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
 with the PTAT core and the error amplifier extracted from their layouts and every other block as
 its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
 1.7 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
@@ -63,24 +63,24 @@ its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the wors
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
 | VREF after the 27 C trim search (`tc`) | +-0.3 % | -0.025 % (code 16) | -0.021 % (code 16) | -0.117 % (fast, RNG 0) |
-| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.23 | 19.12 | 20.51 (slow, RNG 0); fast 18.61 |
-| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 47.0 (RNG 0, sample 27) |
-| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | -0.117 % (RNG 1, sample 24) |
-| PSRR at 10 kHz (`psrr`) | 40 dB min | 47.1 dB | 47.0 dB | 46.1 dB (slow, RNG 1) |
+| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.06 | 18.96 | 20.37 (slow, RNG 0); fast 18.55 to 18.60 |
+| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 38.7 (RNG 1, sample 15) |
+| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | +0.119 % (RNG 1, sample 27) |
+| PSRR at 10 kHz (`psrr`) | 40 dB min | 47.1 dB | 47.1 dB | 46.1 dB (slow, RNG 1) |
 | Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 55.7 | 68.6 | 68.6 (tt, RNG 1) |
-| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.395 mV | 0.397 mV | 0.641 mV (fast, RNG 0) |
-| Supply current, load excluded (`iq`, tt) | 250 uA | 131.7 uA | 132.5 uA | |
-| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.335 mV | | |
-| Error amplifier phase margin (`ea_stab`) | 45 deg min | 63.1 deg | | 56.2 deg (fast) |
-| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.9 / 71.3 deg | 64.9 / 71.3 deg | 55.7 deg (fast, 0 uA) |
-| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.0 us | 271.8 us | 297.0 us (slow, RNG 1) |
-| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.27 % | -0.27 % | -0.74 % (fast, RNG 0) |
-| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2440 / 0.2445 % | 0.2439 / 0.2444 % | 0.2439 / 0.2459 % (tt, fast) |
-| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.784 / +3.787 % | -3.783 / +3.786 % | -3.783 (tt) / +3.784 % (slow) |
-| TC stretch (`tc`) | 12 ppm/C | 19.23, missed | 19.12, missed | 20.51 (slow), missed |
+| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.393 mV | 0.395 mV | 0.634 mV (fast, RNG 0) |
+| Supply current, load excluded (`iq`, tt) | 250 uA | 132.5 uA | 133.3 uA | |
+| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.321 mV | | |
+| Error amplifier phase margin, code 15 (`ea_stab`) | 45 deg min | 64.7 deg | | 58.0 deg (fast) |
+| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.9 / 71.3 deg | 64.9 / 71.3 deg | 55.8 deg (fast, 0 uA) |
+| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.2 us | 271.9 us | 297.1 us (slow, RNG 1) |
+| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.27 % | -0.26 % | -0.74 % (fast, RNG 0) |
+| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2439 / 0.2444 % | 0.2439 / 0.2444 % | 0.2439 (tt) / 0.2459 % (fast) |
+| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.783 / +3.786 % | -3.782 / +3.785 % | -3.782 (tt) / +3.784 % (slow) |
+| TC stretch (`tc`) | 12 ppm/C | 19.06, missed | 18.96, missed | 20.37 (slow), missed |
 | Noise stretch (`noise`) | 90 uVrms | 55.7 | 68.6 | 68.6 |
-| TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.24 | 19.13 | 20.51 (slow, RNG 0); fast 18.66 |
-| Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 63.6 deg | | 56.7 deg (fast); slow 70.5 |
+| TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.08 | 18.97 | 20.37 (slow, RNG 0); fast 18.55 to 18.59 |
+| Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 65.2 deg | | 58.5 deg (fast); slow 71.9 |
 | Model against the trimmed transistors, worst temperature point (`model`) | 1 mV | 0.029 mV (code 16) | 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) |
 | Decoder bench, every code and RNG, decoder and model (`logic`) | 0 failures | 0 of 192 checks | | |
 | Decoder outputs X or Z after power-up, RTL and gates (`logic`) | 0 | 0 | | |
@@ -89,18 +89,23 @@ its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the wors
 The `ptat_core` and `ea` configurations hold their own drawn cell extracted and every other block
 as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched.
 
-The project's own rows (all in `eistrim`, same run): trim switch on resistance at the top tap
-2.37 kohm at fast, 9.57 kohm at slow (at most 20, `trim_mux_ron`); tap difference held by the
-start-up injector alone 21.0 mV least (slow; at least 5, `startup_hold`), 28.2 mV least over 30
-mismatch samples at tt; the injector's current at the end of start-up 20.1 pA worst (fast, RNG 1;
+The project's own rows (all in `eistrim`, same run): trim switch on resistance at the top tap,
+measured in place in the whole part, 1.82 kohm at fast and 6.71 kohm at slow (at most 20,
+`trim_mux_ron`); the core loop's phase margin at codes 0, 15 and 31, both RNG, 55.5 deg least
+(fast, code 0; at least 45, `ea_stab`); PSRR with the high control pins on the rippled supply at 0
+and 100 uA, 46.1 dB least (slow, RNG 1; at least 40, `psrr_load`); tap difference held by the
+start-up injector alone 18.0 mV least (slow; at least 5, `startup_hold`), 29.1 mV least over 30
+mismatch samples at tt; the injector's current at the end of start-up 20.5 pA worst (fast, RNG 1;
 under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
-78.4 mV (fast, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
+119.9 mV (slow, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
 0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`).
 
-Outside CI: every block's shortest bench and `tc` at seven corner crossings, and start-up from 1 ms
-and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met (`doc/crossings.md`);
-the untrimmed spread with the poly sheets drawn apart, +0.08 +- 1.65 % (3 sigma) at tt, 0 failed trim
-searches of 309 (`doc/spread.md`, RNG 0, commit 68f53e5 of an earlier try, not in this history).
+Outside CI, on commit e8279e1: every block's shortest bench and `tc` at nine corner crossings, and
+start-up from 1 ms and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met; the
+least headroom there is 90.7 mV (fs, 125 C, 1.7 V, passives low) and the least injector hold
+10.6 mV (ss, -40 C, 1.7 V, passives low) (`doc/crossings.md`). The untrimmed spread with the poly
+sheets drawn apart is +0.08 +- 1.65 % (3 sigma) at tt, and none of 618 trim searches with the
+sheets apart failed (`doc/spread.md`).
 
 The model's figures come from the real-number model in Icarus against the transistors in the same
 bench (`eistrim/model.py`), the decoder's from Icarus and the flow. No row of the specification is
@@ -109,10 +114,12 @@ pending (`signoff/pending` holds only the note on the missed stretch row).
 Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
 the other branch (caught by LVS) and the generic-poly share moved from R4 to R1 in the schematic
-generator and the drawing alike (caught by `tc`, 76.8 to 84.8 ppm/C over the three corners); in `signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist (caught by the model's
-agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the transistors' search
-picks another code, whose model lies steps away) and the decoder selecting the tap one above the
-code (caught by the decoder's bench, 68 failures); all four in the run of commit 7552a51.
+generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the three corners); in
+`signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist
+(caught by the model's agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the
+transistors' search picks another code, whose model lies steps away) and the decoder selecting the
+tap one above the code (caught by the decoder's bench, 68 failures); all four in the run of commit
+766b2b0.
 
 ## Layout
 
@@ -161,13 +168,15 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit 7552a51 it ran 62 minutes on this machine's 8 cores, alone: the whole circuit's 66 `tc`
-runs, the 60 of `fol_vos` and the 6 of `model` (4.5 minutes each) take most of it, and the planted
-faults 11 minutes.
+commit 766b2b0 it ran 6.0 minutes on this machine's 8 cores, alone (it ran 62 minutes on commit
+7552a51, before the nodesets of `doc/failures.md`, "Whole circuit: every operating point through
+gmin stepping"). Of the 28.8 run-minutes of the `eistrim` configuration's benches, the 66 `tc` runs
+take 39 %, the 6 start-up transients 16 %, the 6 `model` runs and the 33 `startup_hold` runs 9 %
+each, and the 60 `fol_vos` runs 6 %; its planted faults take 68 s and those of `ptat_core` 23 s.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 
-    make crossings        # every block's shortest bench at seven corner crossings, doc/crossings.md
+    make crossings        # every block's shortest bench at nine corner crossings, doc/crossings.md
     make startup-ramps    # start-up from 1 ms and 10 ms ramps and with 3 sigma of offset, doc/crossings.md
     make spread           # both poly sheets drawn apart with the mismatch samples, doc/spread.md
 

@@ -57,7 +57,7 @@ has been run.
 | Load regulation, 0 to 100 uA | 0.395 / 0.397 mV | 0.641 mV (fast, RNG 0) | 1 mV max |
 | Supply current, load excluded | 131.7 / 132.5 uA | tt only | 250 uA max |
 | Start-up, 10 us supply ramp, to 0.1 % | 269.0 / 271.8 us | 297.0 us (slow, RNG 1) | 500 us max |
-| Untrimmed VREF at 27 C, mean and 3 sigma (RNG 0) | +0.08 +- 1.65 % | | none (the trim reaches -3.78 / +3.79 %) |
+| Untrimmed VREF at 27 C, mean and 3 sigma | +0.08 +- 1.65 / +0.08 +- 1.66 % | | none (the trim reaches -3.78 / +3.78 %) |
 | Model against the trimmed transistors, worst temperature point | 0.029 / 0.037 mV | 0.039 mV (slow, RNG 1) | 1 mV max |
 
 These come from the whole `signoff run` of the README's results (see "Specification rows"), except
@@ -187,14 +187,13 @@ From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final valu
 ## Untrimmed spread
 
 Before trim, VREF at 27 C is +0.08 +- 1.65 % (mean and 3 sigma over 30 mismatch samples at tt,
-RNG 0). This is the case `drawn` of `make spread` on the schematic at commit 68f53e5
-(`doc/spread.md`; a commit of an earlier try, whose work came into this history as one commit,
-2994b1a, and not in this history), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and the
-res_high_po head (2.5 %) apart for each sample, since the kit's own corners move the two sheets
+RNG 0; +0.08 +- 1.66 % at RNG 1). This is the case `drawn` of `make spread` on the schematic at
+commit e8279e1 (`doc/spread.md`), which draws res_high_po (sigma 3.5 %), res_generic_po (2.5 %) and
+the res_high_po head (2.5 %) apart for each sample, since the kit's own corners move the two sheets
 together and its process Monte Carlo moves neither. With each sheet held 3 sigma off and opposite
-to the other at each corner, the middle of the trim lands between -2.77 % and +3.58 % over the
-samples, and every one of the 309 trim searches of that run found a code within half a step of the
-nominal level.
+to the other at each corner, the middle of the trim lands between -2.79 % and +3.58 % over the
+samples, and every one of the 618 trim searches of that run (both RNG settings) found a code within
+half a step of the nominal level.
 
 ## Model
 
