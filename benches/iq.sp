@@ -1,5 +1,5 @@
 Eistrim supply current from a settled transient, load excluded, trim code 15
-* The supply ramps in 10 us and the start-up settles by about 310 us (startup, slow), so the current
+* The supply ramps in 10 us and the start-up settles by about 300 us (startup, slow), so the current
 * is the mean over 600 to 700 us, less the 100 uA load, once VREF and the current are shown settled.
 .include ../spice/eistrim.spice
 .csparam rng_v = {rng}

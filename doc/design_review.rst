@@ -13,10 +13,9 @@ lever and the chopped error amplifier, in the plan "Eistrim architecture", secti
 before any design work on them, added P5-1 to P5-10; their fixes are in the plan, and their tests
 come with those steps. This table keeps each finding: the failing case, its severity, the fix built
 into the circuit (or the reason for none), and the bench or run that covers it. "Now" gives where
-each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 7552a51
+each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 766b2b0
 (the PTAT core and the error amplifier extracted from their layouts, every other block as its
 schematic) unless another run is named; a part not built yet stands on ``signoff/pending``.
-``[figure]`` marks a figure of a run not yet recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +35,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        capacitor returns at the cascodes' sources, so N1 follows VDD and the supply stays off VTOP
        (R3-2); follower rejection 48 dB or more; a 1 Mohm, 40 pF filter at the follower's input.
      - ``psrr`` at every corner and both RNG, printing VTOP's rejection beside VREF's. Now: VREF
-       47.1 / 47.0 dB at tt (RNG 0 / 1), 46.1 dB worst (slow, RNG 1). A plain Miller capacitor,
+       47.1 / 47.1 dB at tt (RNG 0 / 1), 46.1 dB worst (slow, RNG 1). A plain Miller capacitor,
        built once, gave 35.6 / 33.9 dB at tt (``doc/failures.md``).
    * - DR-2
      - After trim the divider taps set the TC: taps placed from the wrong VTOP leave 59 to
@@ -47,8 +46,8 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        170/207 of 207 equal units (within 0.01 % of 0.8 / V_t and 1.0 / V_t), written beside the
        divider in its generator.
      - ``tc`` at every corner. The first taps (2/3 and 5/6) gave 24.2 ppm/C at tt and 29.2 at slow;
-       V_t left over from the first amplifier gave 22.7 at tt (``doc/failures.md``). Now: 19.23 /
-       19.12 ppm/C at tt (code 16), 20.51 at slow, 18.61 at fast, against 30.
+       V_t left over from the first amplifier gave 22.7 at tt (``doc/failures.md``). Now: 19.06 /
+       18.96 ppm/C at tt (code 16), 20.37 at slow, 18.60 at fast, against 30.
    * - DR-3
      - The resistor-ratio correction cancels only about half the pnp's curvature; a 12 ppm/C
        budget was wrong.
@@ -58,8 +57,8 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        ``xschem/ptat_core.sch``.
      - ``tc`` and ``tc_stretch``. Now: a quadratic fit of the tt sweep gives a curvature of
        -3.6e-7 V/C2, worth about 18.6 ppm/C alone (``signoff sim signoff/eistrim.toml tc --corner
-       tt`` on the merged circuit, ``doc/failures.md``), and the stretch (12 ppm/C) is missed at
-       20.5 ppm/C worst; a stretch row gates nothing, so it is noted in ``signoff/pending`` without
+       tt`` on the merged circuit of step 2, ``doc/failures.md``), and the stretch (12 ppm/C) is
+       missed at 20.4 ppm/C worst; a stretch row gates nothing, so it is noted in ``signoff/pending`` without
        a row of its own.
    * - DR-4
      - The kit's process Monte Carlo does not move the poly sheets in ngspice, so it cannot bound
@@ -77,7 +76,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``startup`` at every corner and both RNG, from a 10 us ramp and from an all-zero state,
        printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now:
        settles in 269 us (ramp) and 262 us (all-zero) at tt, RNG 0, 297 us worst (slow, RNG 1);
-       the injector ends at 20.1 pA worst (fast, RNG 1). From 1 ms and 10 ms ramps at slow and
+       the injector ends at 20.5 pA worst (fast, RNG 1). From 1 ms and 10 ms ramps at slow and
        fast, and with 3 sigma of amplifier offset at slow, it starts too (``doc/crossings.md``).
    * - DR-6
      - Trim and range switches below threshold at 1.7 V, slow, -40 C: 0.1 to 1 Mohm, whose noise
@@ -86,14 +85,15 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - lvt switches; the range divider's select as lvt transmission gates on a high-resistance
        string.
      - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm) and ``noise`` at slow. Now:
-       9.57 kohm at slow, 2.37 at fast; noise at slow 53.3 / 65.7 uVrms (RNG 0 / 1).
+       6.71 kohm at slow, 1.82 at fast, measured in place in the whole part (R4-4); noise at slow
+       53.3 / 65.7 uVrms (RNG 0 / 1).
    * - DR-7
      - pfet_01v8 mirrors leave no headroom at 1.7 V, slow, -40 C: the follower's pair in triode at
        RNG = 1.
      - blocks slow rows at RNG = 1
      - pfet_01v8_lvt mirrors and output devices in both amplifiers.
      - ``fol_stab``, ``loadreg`` and ``psrr`` at slow and RNG = 1, and ``headroom`` (R3-1). Now,
-       slow, RNG 1: phase margin 75.2 / 80.9 deg (0 / 100 uA), load regulation 0.365 mV,
+       slow, RNG 1: phase margin 75.2 / 80.9 deg (0 / 100 uA), load regulation 0.366 mV,
        rejection 46.1 dB.
    * - DR-8
      - Equal trim units give unequal steps (0.214 to 0.296 %) and a short reach.
@@ -102,7 +102,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        res_high_po units across one section of R4A (R3-7). The model takes a per-code table
        g(c), with a temperature coefficient of the trimmed share of its own (``model/eistrim.sv``).
      - ``trim`` (all 32 codes at 27 C). Now: steps 0.2439 to 0.2459 % over all corners, reach
-       -3.783 % and +3.784 % at worst; at the crossings 3.770 % at worst (``doc/crossings.md``).
+       -3.782 % and +3.784 % at worst; at the crossings 3.770 % at worst (``doc/crossings.md``).
        ``model`` (row ``model_agreement``): the model within 0.039 mV of the transistors at every
        temperature point (slow, RNG 1, code 14).
    * - DR-9
@@ -110,9 +110,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - likely misses ``ea_offset_sigma``
      - Pair 900 um2 in weak inversion (now 180/5 um a side, R3-1), mirror 714 um2 (at ~1000 um2 its
        pole left 7 deg of phase margin, ``doc/failures.md``), both as cross-coupled quads.
-     - ``ea_offset_sigma`` (30 samples, tt). Now: 0.335 mV on the extracted amplifier (0.289 mV on
-       its schematic, ``signoff sim signoff/eistrim.toml ea_vos --corner tt --samples 30`` before the
-       drawing), above the plan's 0.32 mV design target, under the 0.4 mV limit.
+     - ``ea_offset_sigma`` (30 samples, tt). Now: 0.321 mV on the extracted amplifier (0.335 mV
+       before the tail's bias family was widened, R4-14; 0.289 mV on its schematic before the
+       drawing), near the plan's 0.32 mV design target, under the 0.4 mV limit.
    * - DR-10
      - The follower's offset becomes slope after trim, with no budget.
      - minor
@@ -129,8 +129,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        current is set by a 110 kohm res_high_po head (7 uA at VTOP = 1 V, slow, 1.7 V).
      - ``startup_hold`` (row ``startup_hold_margin``, at least 5 mV, every corner): the error
        amplifier's output tied off, the held tap difference printed; and
-       ``startup_hold_margin_mismatch`` over 30 samples at tt. Now: 21.0 mV least (slow), 28.2 mV
-       least over the samples, 16.5 mV least at the crossings (``doc/crossings.md``). Start-up
+       ``startup_hold_margin_mismatch`` over 30 samples at tt. Now: 18.0 mV least (slow), 29.1 mV
+       least over the samples, 10.6 mV least at the crossings (ss, -40 C, 1.7 V, passives low;
+       ``doc/crossings.md``), where it was 16.5 mV before the bias family was widened (R4-14). Start-up
        with 3 sigma of offset either way at slow settles in 297 us (``doc/crossings.md``).
    * - R3-1
      - The error amplifier's tail leaves saturation at the fast corner: ff, 125 C, code 15, both
@@ -141,8 +142,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        VDS - VDSAT over every device of the error amplifier and the follower, found by listing, so
        that it holds on the extracted amplifier too.
      - ``headroom`` (row ``amplifier_headroom``, at least 50 mV, every corner, both RNG). Now:
-       78.4 mV least (fast, RNG 0). At the crossings 96.0 mV least (ff, 1.7 V, 125 C; ``doc/crossings.md``),
-       where the first amplifier gave 14.3 mV.
+       119.9 mV least (slow, RNG 0). At the crossings 90.7 mV least (fs, 125 C, 1.7 V, passives
+       low; ``doc/crossings.md``), and 142.2 mV at ff, 1.7 V, 125 C, where the first amplifier gave
+       14.3 mV.
    * - R3-2
      - The specification names a two-stage Miller error amplifier; the plan (DR-1) referred the
        compensation to VDD with about 39 pF of gate.
@@ -154,7 +156,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        and is kept, so the amplifier is now the two-stage Miller amplifier of the specification.
      - The trial in ``doc/failures.md`` ("plain Miller compensation misses the supply
        rejection", ``signoff sim ... psrr``, ``ea_stab``, ``noise`` at tt and slow, schematic).
-       Now, extracted: ``ea_stab`` 63.1 deg at tt and 56.2 deg worst (fast) in the whole circuit, 63.6 / 70.5 / 56.7 deg at tt / slow / fast in ``signoff run signoff/ea.toml``; ``psrr`` 47.1 / 47.0 dB at tt (RNG 0 / 1), 46.1 dB worst (slow, RNG 1).
+       Now, extracted: ``ea_stab`` 64.7 deg at tt and 58.0 deg worst (fast) in the whole circuit, 65.2 / 71.9 / 58.5 deg at tt / slow / fast in ``signoff run signoff/ea.toml``; ``psrr`` 47.1 / 47.1 dB at tt (RNG 0 / 1), 46.1 dB worst (slow, RNG 1).
    * - R3-3
      - The follower's offset was budgeted without its mirror: pair 0.43 mV and mirror about
        0.63 mV sigma, 0.76 mV in all, not 0.5 mV.
@@ -171,7 +173,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``iq`` takes the mean over 600 to 700 us and gives no figure unless VREF and the current are
        steady over that window; each start-up run presets its measure and refuses a settling point
        without 100 us of settled VREF after it.
-     - ``iq``, ``startup`` (``doc/failures.md``). Now: 131.7 / 132.5 uA at tt (RNG 0 / 1); start-up 297.0 us worst (slow, RNG 1).
+     - ``iq``, ``startup`` (``doc/failures.md``). Now: 132.5 / 133.3 uA at tt (RNG 0 / 1); start-up 297.1 us worst (slow, RNG 1).
    * - R3-5
      - The corners move both poly sheets together, so no run covered the sheets apart, which
        bounds f; the trim's reach at slow was thin.
@@ -238,8 +240,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - serious (the row's meaning)
      - ``benches/trim_mux_ron.sp`` rewritten on the built graded res_high_po string and the decoder
        as transistors, driven through the top's pins.
-     - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm, every corner). Now: [figure]
-       kohm worst (slow).
+     - ``trim_mux_ron`` (row ``trim_switch_ron``, at most 20 kohm, every corner). Now: 6.71
+       kohm worst (slow), 1.82 kohm at fast; the old deck gave 9.57 kohm at slow for a tap it
+       placed at 0.93 V, where the built tap sits at 0.88 V.
    * - R4-5
      - Wire loads missing where the project's rules ask for them: no estimates in the start-up,
        bias or trim mux schematics, nor on VTOP, INA, TB, NB_EA and NB_FOL.
@@ -318,7 +321,11 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - minor
      - ``ea_stab`` at codes 0, 15 and 31 at both RNG, and ``psrr`` with TRIM and RNG tied to the
        rippled supply at 0 and 100 uA, each a project row beside the locked one.
-     - ``ea_phase_margin`` and ``psrr`` (locked, code 15) and the two project rows. Now: [figure].
+     - ``ea_phase_margin`` and ``psrr`` (locked, code 15) and the project rows
+       ``ea_phase_margin_codes`` and ``psrr_load``. Now: phase margin 55.5 deg least over the three
+       codes and both RNG (fast, code 0; code 0 is the worst code at every corner), 58.0 deg at
+       code 15; PSRR 46.1 dB least at 0 and 100 uA with the pins on the rippled supply (slow, RNG
+       1), within 0.1 dB of the quiet-pin figure.
    * - R4-13
      - CI took twice the specification's aim: 62 minutes on 8 cores (clean clone of 7552a51)
        against 30. One ``tc`` run took about 270 s even on the schematic (tt, RNG 0): all 39
@@ -332,9 +339,10 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        both amplifiers' N1 and on D1 and D2 in every whole-circuit deck and the trim search let
        Newton converge alone; each point still solves its own operating point and keeps its level
        check, and no row, corner, sample or fault is dropped (``doc/failures.md``).
-     - CI time of the whole run, in the README. Now: ``signoff sim signoff/eistrim.toml tc
-       --corner tt --samples 0 --at rng=0`` in 14.9 s, and at tt, slow and fast (``-j 2``) in
-       25.9 s, on commit 74457dc with other runs on the machine; CI [figure] minutes.
+     - CI time of the whole run, in the README. Now: ``.ci/run`` on a clean clone of commit
+       766b2b0 in 6.0 minutes on 8 cores, every row, corner, sample and fault kept; ``signoff sim
+       signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0`` in 14.9 s on commit 74457dc
+       with other runs on the machine.
    * - R4-14
      - The error amplifier's tail fell under the project's own headroom row at a crossing outside
        the project's set: fs, 125 C, 1.7 V, resistors and capacitors low, code 15, both RNG, core
@@ -351,7 +359,10 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        injector's hold margin at ss, -40 C, 1.7 V, resistors low fell from 16.5 to 10.6 mV
        (limit 5).
      - ``headroom`` (row ``amplifier_headroom``, at least 50 mV) at every crossing, in
-       ``doc/crossings.md``. Now: [figure] mV least.
+       ``doc/crossings.md``. Now: the error amplifier's tail at VDS 252.1 mV against VDSAT
+       155.8 mV (96.4 mV) at that crossing; the row's least over every crossing is 90.7 mV (the
+       follower's tail, same crossing, RNG 0; commit e8279e1), and 119.9 mV over tt, slow and
+       fast. Load regulation there 0.898 mV, the worst of any corner, within 1 mV.
    * - P5-1
      - Lever 2 cannot reach its weight while Q3's emitter is current-fed: at tt, I3 about 1.2 uA
        and R_NL 15 kohm, VT/I_Q3 (about 32 kohm) sits in series with R_NL, so beta is about 0.9,

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=N2}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=N2}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=VDD}
-T {mirror, 3 uA each, W/L 4.8: L = 6 for rds, so the first stage's gain holds the load step at fast, 125 C (L = 4 gave 1.3 mV); 173 um2 for offset, its pole with ~1.8 pF of gate stays well above the crossover; lvt leaves the pair 0.3 V of VDS at ss, -40 C, 1.7 V, 1.0 V in} 450 -250 0 0 0.2 0.2 {}
+T {mirror, 2.5 uA each, W/L 4.8: L = 6 for rds, so the first stage's gain holds the load step at fast, 125 C (L = 4 gave 1.3 mV); 173 um2 for offset, its pole with ~1.8 pF of gate stays well above the crossover; lvt leaves the pair 0.3 V of VDS at ss, -40 C, 1.7 V, 1.0 V in} 450 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=8 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=INP}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=N2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
-T {pair, 3 uA each, weak inversion (gm/ID ~ 25): gm ~ 75 uS sets the crossover with CC; 320 um2 each for offset sigma under 0.5 mV; L = 8 for the first stage's gain (load step under 0.5 mV); lvt so the tail keeps 0.3 V at 0.8 V in} 450 -50 0 0 0.2 0.2 {}
+T {pair, 2.5 uA each, weak inversion (gm/ID ~ 25): gm ~ 75 uS sets the crossover with CC; 320 um2 each for offset sigma under 0.5 mV; L = 8 for the first stage's gain (load step under 0.5 mV); lvt so the tail keeps 0.3 V at 0.8 V in} 450 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=NB}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l28 lab=VSS}
-T {tail: three copies of the 2 uA bias unit (W/L 2/4), 6 uA} 450 160 0 0 0.2 0.2 {}
+T {tail: three copies of the bias unit (W/L 2/4), 5.0 uA (1.68 uA each in the headroom bench's op at tt)} 450 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M6 L=1 W=50 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=N1}

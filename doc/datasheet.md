@@ -3,7 +3,7 @@
 Eistrim is a buffered, curvature-corrected bandgap voltage reference for SKY130 (sky130A), made for
 the column ADCs of an image sensor. It gives 0.8 V or 1.0 V at pin VREF, set by pin RNG, into an ADC
 reference load of up to 100 uA and 20 pF. It runs from a 1.7 to 1.98 V supply over -40 to 125 C,
-and after one trim at 27 C its temperature coefficient is at most 30 ppm/C over that range (20.5
+and after one trim at 27 C its temperature coefficient is at most 30 ppm/C over that range (20.4
 ppm/C at worst in simulation). Five static pins hold the trim code found at test.
 
 Inside, a Kuijk core of pnp_05v5 devices at an 8:1 emitter ratio sets VTOP = VEB1 + (R4/R1) VT ln 8,
@@ -50,13 +50,13 @@ has been run.
 
 | Parameter | tt, RNG 0 / RNG 1 | Worst over tt, slow and fast | Limit |
 |---|---|---|---|
-| Temperature coefficient after trim, box, -40 to 125 C | 19.23 / 19.12 ppm/C | 20.51 ppm/C (slow, RNG 0) | 30 ppm/C max |
+| Temperature coefficient after trim, box, -40 to 125 C | 19.06 / 18.96 ppm/C | 20.37 ppm/C (slow, RNG 0) | 30 ppm/C max |
 | VREF at 27 C after trim | -0.025 / -0.021 % | -0.117 % (fast, RNG 0) | +-0.3 % |
-| PSRR at 10 kHz | 47.1 / 47.0 dB | 46.1 dB (slow, RNG 1) | 40 dB min |
+| PSRR at 10 kHz | 47.1 / 47.1 dB | 46.1 dB (slow, RNG 1) | 40 dB min |
 | Output noise, 10 Hz to 100 kHz | 55.7 / 68.6 uVrms | 68.6 uVrms (tt, RNG 1, of tt and slow) | 150 uVrms max |
-| Load regulation, 0 to 100 uA | 0.395 / 0.397 mV | 0.641 mV (fast, RNG 0) | 1 mV max |
-| Supply current, load excluded | 131.7 / 132.5 uA | tt only | 250 uA max |
-| Start-up, 10 us supply ramp, to 0.1 % | 269.0 / 271.8 us | 297.0 us (slow, RNG 1) | 500 us max |
+| Load regulation, 0 to 100 uA | 0.393 / 0.395 mV | 0.634 mV (fast, RNG 0) | 1 mV max |
+| Supply current, load excluded | 132.5 / 133.3 uA | tt only | 250 uA max |
+| Start-up, 10 us supply ramp, to 0.1 % | 269.2 / 271.9 us | 297.1 us (slow, RNG 1) | 500 us max |
 | Untrimmed VREF at 27 C, mean and 3 sigma | +0.08 +- 1.65 / +0.08 +- 1.66 % | | none (the trim reaches -3.78 / +3.78 %) |
 | Model against the trimmed transistors, worst temperature point | 0.029 / 0.037 mV | 0.039 mV (slow, RNG 1) | 1 mV max |
 
@@ -67,7 +67,7 @@ are transistor figures; the model's row compares the model in Icarus with them (
 ## Trim
 
 The trim is done once, at 27 C, for the RNG setting that the part will use. Each code step is about
-0.244 % of VREF, and codes 0 and 31 sit at about -3.78 % and +3.79 % of the middle (the mean of codes
+0.244 % of VREF, and codes 0 and 31 sit at about -3.78 % and +3.78 % of the middle (the mean of codes
 15 and 16), so any untrimmed error within about +-3.9 % is brought within half a step. A code found
 for one RNG setting is not guaranteed for the other, although in the runs of Figure 3 both settings
 chose the same code at each corner (16 at tt and fast, 14 at slow).
@@ -96,12 +96,12 @@ host writes at power-up. The part has no memory of its own for the code.
 
 *Figure 1. VREF of every trim code at 27 C, typical corner, both RNG settings, against the ideal
 0.25 % a step. Run: `signoff sim signoff/eistrim.toml trim --corner tt --samples 0 -j 2 --out
-build/plots/trim` (`make plots`), commit b3514a0.*
+build/plots/trim` (`make plots`), commit b5061b8.*
 
 ![The model's VREF of every code against temperature](plot_model_sweep.png)
 
 *Figure 2. The real-number model's VREF of every code from -40 to 125 C, 1.8 V, 100 uA, typical
-parameters (`model/eistrim_params.svh`). Run: `make model-sweep` (`make plots`), commit 7552a51.*
+parameters (`model/eistrim_params.svh`). Run: `make model-sweep` (`make plots`), commit 15250e0.*
 
 Untrimmed, the PTAT term is off its ideal share, so the codes away from the middle tilt: the
 codes below the middle fall with temperature and those above rise. A code that brings VREF to its
@@ -114,16 +114,16 @@ temperature coefficient too (see "Model").
 
 *Figure 3. VREF after the 27 C trim against temperature, nominal devices, each corner with its own
 code. Run: `signoff sim signoff/eistrim.toml tc --corner tt,slow,fast --samples 0 -j 2 --out
-build/plots/tc` (`make plots`), commit b3514a0.*
+build/plots/tc` (`make plots`), commit b5061b8.*
 
 The curve is the bow left by the resistor-ratio correction, which cancels only part of the VEB
 curvature at a generic-poly share of 23 % (a larger share would leave the trim without reach when
 the two poly sheets vary apart). The box method takes the spread of VREF over the range against the
-27 C value. The result of 19 to 21 ppm/C meets the specification's 30 ppm/C and misses its stretch
+27 C value. The result of 18.5 to 20.4 ppm/C meets the specification's 30 ppm/C and misses its stretch
 goal of 12 ppm/C.
 
 Over 30 mismatch samples at tt, each with its own code, the worst temperature coefficient is
-47.0 ppm/C (RNG 0, sample 27) against 80 ppm/C. After trim, the offsets of the two amplifiers
+38.7 ppm/C (RNG 1, sample 15) against 80 ppm/C. After trim, the offsets of the two amplifiers
 become slope.
 
 ## Supply rejection
@@ -132,14 +132,14 @@ become slope.
 
 *Figure 4. Supply rejection at VREF and at the core's top VTOP against frequency, code 15,
 100 uA and 20 pF at VREF, typical corner. Run: `signoff sim signoff/eistrim.toml psrr --corner tt
---samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit b3514a0.*
+--samples 0 -j 2 --out build/plots/psrr` (`make plots`), commit b5061b8.*
 
 | Frequency | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|---|
-| PSRR at VREF, RNG 0 (dB) | 75.0 | 63.6 | 47.1 | 27.9 | 8.0 |
-| PSRR at VREF, RNG 1 (dB) | 73.8 | 63.1 | 47.0 | 28.1 | 8.1 |
+| PSRR at VREF, RNG 0 (dB) | 74.9 | 63.6 | 47.1 | 28.0 | 8.0 |
+| PSRR at VREF, RNG 1 (dB) | 73.8 | 63.1 | 47.1 | 28.1 | 8.2 |
 
-VREF rejects less than VTOP (52.3 dB at 10 kHz), because the follower adds a ripple path of its
+VREF rejects less than VTOP (52.1 dB at 10 kHz), because the follower adds a ripple path of its
 own. Above 100 kHz the rejection falls under 28 dB, so a supply with ripple there needs filtering
 outside the part.
 
@@ -149,13 +149,13 @@ outside the part.
 
 *Figure 5. Output noise density at VREF, code 15, 100 uA and 20 pF, at tt and slow. Run: `signoff
 sim signoff/eistrim.toml noise --corner tt,slow --samples 0 -j 2 --out build/plots/noise` (`make
-plots`), commit b3514a0.*
+plots`), commit b5061b8.*
 
 | Frequency | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz |
 |---|---|---|---|---|---|
-| tt, RNG 0 (nV/sqrt(Hz)) | 5919 | 1893 | 681 | 163 | 40 |
-| tt, RNG 1 (nV/sqrt(Hz)) | 7392 | 2363 | 845 | 198 | 41 |
-| slow, RNG 0 (nV/sqrt(Hz)) | 5978 | 1906 | 662 | 138 | 33 |
+| tt, RNG 0 (nV/sqrt(Hz)) | 5918 | 1893 | 681 | 163 | 40 |
+| tt, RNG 1 (nV/sqrt(Hz)) | 7391 | 2362 | 844 | 198 | 41 |
+| slow, RNG 0 (nV/sqrt(Hz)) | 5977 | 1906 | 662 | 139 | 33 |
 | slow, RNG 1 (nV/sqrt(Hz)) | 7466 | 2379 | 821 | 167 | 34 |
 
 The density falls as 1/sqrt(f), flicker noise, over most of the band, and faster above the
@@ -169,7 +169,7 @@ from ngspice's `.noise` analysis.
 
 *Figure 6. VDD and VREF against time on a 10 us supply ramp, untrimmed code 15, 20 pF and a
 resistor that draws 100 uA at VREF's level, typical corner. Run: `signoff sim signoff/eistrim.toml
-startup --corner tt --samples 0 -j 2 --out build/plots/startup` (`make plots`), commit c153603.*
+startup --corner tt --samples 0 -j 2 --out build/plots/startup` (`make plots`), commit b5061b8.*
 
 While the supply ramps, VREF follows it up to about 1.1 V for a few microseconds, before the core
 loop and the follower take hold; it then dips to about 0.25 V and rises with the filter's time
@@ -177,10 +177,10 @@ constant. A load that VREF feeds must take that short excursion, which stays bel
 bench loaded VREF with an ideal 100 uA sink, which pulled it to -0.56 V at power-up; no real load
 does that, and the bench now uses the resistor, `doc/failures.md`.)
 
-From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.0 us
-(RNG 0) and 271.8 us (RNG 1) at tt, and 297.0 us at worst (slow, RNG 1). The filter's time constant
+From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.2 us
+(RNG 0) and 271.9 us (RNG 1) at tt, and 297.1 us at worst (slow, RNG 1). The filter's time constant
 (about 40 us) sets most of this. The start-up injector lets go once the core conducts, and carries
-20.1 pA at most at the end of the run (fast, RNG 1). Start-up from 1 ms and 10 ms ramps, and with
+20.5 pA at most at the end of the run (fast, RNG 1). Start-up from 1 ms and 10 ms ramps, and with
 3 sigma of error-amplifier offset at slow, was run once outside the sign-off run and met
 (`doc/crossings.md`).
 
@@ -237,11 +237,11 @@ transistors' search picked. The typical parameters are committed as `model/eistr
 | tt | 1 | 16 | -0.037 mV | 110 C |
 | slow | 0 | 14 | +0.034 mV | 125 C |
 | slow | 1 | 14 | +0.039 mV | 125 C |
-| fast | 0 | 16 | -0.028 mV | 110 C |
-| fast | 1 | 16 | -0.035 mV | 110 C |
+| fast | 0 | 16 | -0.027 mV | 110 C |
+| fast | 1 | 16 | -0.034 mV | 110 C |
 
 *Row model_agreement (at most 1 mV at every temperature point of each corner), from the whole
-`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 7552a51.*
+`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 766b2b0.*
 
 With TRIM4 and TRIM3 swapped at the decoder in the top netlist (the planted fault
 `tests/faults/trim_bits_swapped.patch`), the transistors' search picks code 23 at tt, whose model
@@ -299,7 +299,7 @@ out well above their estimate.
 ## Specification rows
 
 Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
-clean clone of commit 7552a51 (the README's results table), unless the row says otherwise. The
+clean clone of commit 766b2b0 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
 RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
@@ -308,23 +308,23 @@ RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both 
 |---|---|---|---|---|---|
 | vref_trim_typ | +-0.3 % | -0.025 / -0.021 % (code 16) | | tt | transistors, `tc` |
 | vref_trim | +-0.3 % | -0.025 / -0.021 % | -0.117 % (fast, RNG 0) | tt, slow, fast | transistors, `tc` |
-| tc | 30 ppm/C max | 19.23 / 19.12 | 20.51 (slow, RNG 0) | tt, slow, fast | transistors, `tc` |
-| tc_mismatch | 80 ppm/C max | | 47.0 (RNG 0, sample 27) | tt, 30 samples | transistors, `tc` |
-| vref_trim_mismatch | +-0.3 % | | -0.117 % (RNG 1, sample 24) | tt, 30 samples | transistors, `tc` |
-| psrr | 40 dB min | 47.1 / 47.0 | 46.1 (slow, RNG 1) | tt, slow, fast | transistors, `psrr` |
+| tc | 30 ppm/C max | 19.06 / 18.96 | 20.37 (slow, RNG 0) | tt, slow, fast | transistors, `tc` |
+| tc_mismatch | 80 ppm/C max | | 38.7 (RNG 1, sample 15) | tt, 30 samples | transistors, `tc` |
+| vref_trim_mismatch | +-0.3 % | | +0.119 % (RNG 1, sample 27) | tt, 30 samples | transistors, `tc` |
+| psrr | 40 dB min | 47.1 / 47.1 | 46.1 (slow, RNG 1) | tt, slow, fast | transistors, `psrr` |
 | noise | 150 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` (.noise) |
-| load_regulation | 1 mV max | 0.395 / 0.397 | 0.641 (fast, RNG 0) | tt, slow, fast | transistors, `loadreg` |
-| supply_current | 250 uA max | 131.7 / 132.5 | | tt | transistors, `iq` |
-| ea_offset_sigma | 0.4 mV max | 0.335 | | tt, 30 samples | transistors, `ea_vos` |
-| ea_phase_margin | 45 deg min | 63.1 | 56.2 (fast) | tt, slow, fast | transistors, `ea_stab` |
-| follower_phase_margin | 45 deg min | 64.9 / 71.3 (0 / 100 uA) | 55.7 (fast, 0 uA) | tt, slow, fast | transistors, `fol_stab` |
-| startup_settle | 500 us max | 269.0 / 271.8 | 297.0 (slow, RNG 1) | tt, slow, fast | transistors, `startup` |
-| startup_level | +-5 % | -0.27 / -0.27 % | -0.74 % (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
-| trim_step_min | 0.2 % min | 0.2440 / 0.2439 | 0.2439 (tt) | tt, slow, fast | transistors, `trim` |
-| trim_step_max | 0.3 % max | 0.2445 / 0.2444 | 0.2459 (fast) | tt, slow, fast | transistors, `trim` |
-| trim_reach_low | -3.75 % max | -3.784 / -3.783 | -3.783 (tt) | tt, slow, fast | transistors, `trim` |
-| trim_reach_high | +3.75 % min | +3.787 / +3.786 | +3.784 (slow) | tt, slow, fast | transistors, `trim` |
-| tc_stretch (stretch) | 12 ppm/C max | 19.23 / 19.12, missed | 20.51 (slow), missed | tt, slow, fast | transistors, `tc` |
+| load_regulation | 1 mV max | 0.393 / 0.395 | 0.634 (fast, RNG 0) | tt, slow, fast | transistors, `loadreg` |
+| supply_current | 250 uA max | 132.5 / 133.3 | | tt | transistors, `iq` |
+| ea_offset_sigma | 0.4 mV max | 0.321 | | tt, 30 samples | transistors, `ea_vos` |
+| ea_phase_margin | 45 deg min | 64.7 | 58.0 (fast) | tt, slow, fast | transistors, `ea_stab` |
+| follower_phase_margin | 45 deg min | 64.9 / 71.3 (0 / 100 uA) | 55.8 (fast, 0 uA) | tt, slow, fast | transistors, `fol_stab` |
+| startup_settle | 500 us max | 269.2 / 271.9 | 297.1 (slow, RNG 1) | tt, slow, fast | transistors, `startup` |
+| startup_level | +-5 % | -0.27 / -0.26 % | -0.74 % (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
+| trim_step_min | 0.2 % min | 0.2439 / 0.2439 | 0.2439 (tt) | tt, slow, fast | transistors, `trim` |
+| trim_step_max | 0.3 % max | 0.2444 / 0.2444 | 0.2459 (fast) | tt, slow, fast | transistors, `trim` |
+| trim_reach_low | -3.75 % max | -3.783 / -3.782 | -3.782 (tt) | tt, slow, fast | transistors, `trim` |
+| trim_reach_high | +3.75 % min | +3.786 / +3.785 | +3.784 (slow) | tt, slow, fast | transistors, `trim` |
+| tc_stretch (stretch) | 12 ppm/C max | 19.06 / 18.96, missed | 20.37 (slow), missed | tt, slow, fast | transistors, `tc` |
 | noise_stretch (stretch) | 90 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` |
 | model_agreement | 1 mV max | 0.029 / 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) | tt, slow, fast | model in Icarus against transistors, `model` |
 | logic_bench | 0 failures | 0 of 192 checks | | tt | decoder RTL and model, Icarus, `logic` |
@@ -332,19 +332,21 @@ RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both 
 | flow_violations | 0 | 0 | | one flow run | decoder, stock OpenROAD flow, `flow` |
 | flow_setup_slack | 0 ns min | 9.13 ns | | slow and fast timing | decoder, stock OpenROAD flow, `flow` |
 | flow_hold_slack | 0 ns min | 8.50 ns | | slow and fast timing | decoder, stock OpenROAD flow, `flow` |
-| ptat_core: tc | 30 ppm/C max | 19.24 / 19.13 | 20.51 (slow, RNG 0) | tt, slow, fast | `ptat_core` configuration, core extracted, the rest schematic |
-| ea: ea_phase_margin | 45 deg min | 63.6 | 56.7 (fast) | tt, slow, fast | `ea` configuration, amplifier extracted, the rest schematic |
+| ptat_core: tc | 30 ppm/C max | 19.08 / 18.97 | 20.37 (slow, RNG 0) | tt, slow, fast | `ptat_core` configuration, core extracted, the rest schematic |
+| ea: ea_phase_margin | 45 deg min | 65.2 | 58.5 (fast) | tt, slow, fast | `ea` configuration, amplifier extracted, the rest schematic |
 
 The project adds rows of its own to the `eistrim` configuration, from the same run:
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| trim_switch_ron | 20 kohm max | 9.57 kohm (slow), 2.37 kohm at fast | tt, slow, fast | transistors, `trim_mux_ron` |
-| startup_hold_margin | 5 mV min | 21.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
-| startup_hold_margin_mismatch | 5 mV min | 28.2 mV least | tt, 30 samples | transistors, `startup_hold` |
-| startup_injector_off | 1 nA max | 20.1 pA (fast, RNG 1) | tt, slow, fast | transistors, `startup` |
-| amplifier_headroom | 50 mV min | 78.4 mV (fast, RNG 0) | tt, slow, fast | transistors, `headroom` |
+| trim_switch_ron | 20 kohm max | 6.71 kohm (slow), 1.82 kohm at fast, in place in the whole part | tt, slow, fast | transistors, `trim_mux_ron` |
+| ea_phase_margin_codes | 45 deg min | 55.5 deg least (fast, code 0), codes 0, 15 and 31, both RNG | tt, slow, fast | transistors, `ea_stab` |
+| psrr_load | 40 dB min | 46.1 dB least (slow, RNG 1, 100 uA), high pins on the rippled supply, 0 and 100 uA | tt, slow, fast | transistors, `psrr_load` |
+| startup_hold_margin | 5 mV min | 18.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
+| startup_hold_margin_mismatch | 5 mV min | 29.1 mV least | tt, 30 samples | transistors, `startup_hold` |
+| startup_injector_off | 1 nA max | 20.5 pA (fast, RNG 1) | tt, slow, fast | transistors, `startup` |
+| amplifier_headroom | 50 mV min | 119.9 mV (slow, RNG 0) | tt, slow, fast | transistors, `headroom` |
 | follower_offset_sigma | 1 mV max | 0.600 / 0.598 mV | tt, 30 samples | transistors, `fol_vos` |
 
-No row of the specification is pending. The stretch row tc_stretch is missed (20.5 ppm/C against
+No row of the specification is pending. The stretch row tc_stretch is missed (20.4 ppm/C against
 12) and gates nothing.
