@@ -55,9 +55,9 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-766b2b0 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
-with the PTAT core and the error amplifier extracted from their layouts and every other block as
-its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
+b296666 (`build/signoff/*/spec/values.csv` and `table.md`; a run on commit 766b2b0 gave the
+same). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier
+extracted from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
 1.7 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
@@ -119,7 +119,7 @@ generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the thr
 (caught by the model's agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the
 transistors' search picks another code, whose model lies steps away) and the decoder selecting the
 tap one above the code (caught by the decoder's bench, 68 failures); all four in the run of commit
-766b2b0.
+b296666.
 
 ## Layout
 
@@ -168,11 +168,12 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit 766b2b0 it ran 6.0 minutes on this machine's 8 cores, alone (it ran 62 minutes on commit
-7552a51, before the nodesets of `doc/failures.md`, "Whole circuit: every operating point through
-gmin stepping"). Of the 28.8 run-minutes of the `eistrim` configuration's benches, the 66 `tc` runs
-take 39 %, the 6 start-up transients 16 %, the 6 `model` runs and the 33 `startup_hold` runs 9 %
-each, and the 60 `fol_vos` runs 6 %; its planted faults take 68 s and those of `ptat_core` 23 s.
+commit b296666 it ran 5.9 minutes on this machine's 8 cores, alone (6.0 minutes on commit 766b2b0,
+with the same figures; 62 minutes on commit 7552a51, before the nodesets of `doc/failures.md`,
+"Whole circuit: every operating point through gmin stepping"). Of the 29.2 run-minutes of the
+`eistrim` configuration's benches in that run, the 66 `tc` runs take 40 %, the 6 start-up
+transients 15 %, the 6 `model` runs and the 33 `startup_hold` runs 9 % each, and the 60 `fol_vos`
+runs 5 %; its planted faults take 67 s and those of `ptat_core` 23 s.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 

@@ -241,7 +241,7 @@ transistors' search picked. The typical parameters are committed as `model/eistr
 | fast | 1 | 16 | -0.034 mV | 110 C |
 
 *Row model_agreement (at most 1 mV at every temperature point of each corner), from the whole
-`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 766b2b0.*
+`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit b296666.*
 
 With TRIM4 and TRIM3 swapped at the decoder in the top netlist (the planted fault
 `tests/faults/trim_bits_swapped.patch`), the transistors' search picks code 23 at tt, whose model
@@ -299,7 +299,7 @@ out well above their estimate.
 ## Specification rows
 
 Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
-clean clone of commit 766b2b0 (the README's results table), unless the row says otherwise. The
+clean clone of commit b296666 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
 RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
