@@ -56,9 +56,10 @@ against 40, `doc/failures.md`).
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
 b296666 (`build/signoff/*/spec/values.csv` and `table.md`; a run on commit 766b2b0 gave the
-same). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier
-extracted from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss,
-1.7 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
+same). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
+from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V,
+27 C); "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast
+(ff, 1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
