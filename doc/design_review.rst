@@ -252,7 +252,8 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        ``scripts/trim_mux.py``) OUT along the row of 32 switches (200 um, 30 fF) and each select
        line from the decoder and each tap from the core's string (100 um, 15 fF each); in the top
        (``spice/eistrim.spice``) VTOP 100 fF, INA 30 fF, TB 40 fF, NB_EA 45 fF and NB_FOL 75 fF;
-       in ``xschem/bias.sch`` and ``xschem/startup.sch`` their own. The drawn core and amplifier
+       in ``xschem/bias.sch`` and ``xschem/startup.sch`` those of their internal nets (PG; X, XB,
+       NI), since their ports' nets are the top's. The drawn core and amplifier
        carry their extracted capacitance and no estimate.
      - Reading the schematics, and ``signoff sim signoff/eistrim.toml tc ea_stab psrr loadreg
        --corner tt,slow,fast --samples 0`` with the mux's and the top's estimates (commit 74457dc)

@@ -30,8 +30,20 @@ MIDDLE_CODE = 15.5
 # ground only through channels that are off at Newton's all-zero start, where the output PMOS is fully
 # on. Newton from there failed at every point, and each operating point came from gmin stepping
 # (seconds a point). Starting them near their working values lets Newton converge on its own.
-AMPLIFIER_NODESET = (".nodeset v(xdut.xcore.xea.n1)={vdd075:.4g} v(xdut.xcore.xea.d1)=0.6 v(xdut.xcore.xea.d2)=0.6"
-                     " v(xdut.xcore.xfol.n1)={vdd070:.4g}")
+EA_N1_BELOW_VDD = 0.75
+FOLLOWER_N1_BELOW_VDD = 0.7
+EA_CASCODE_SOURCES = 0.6
+
+
+def amplifier_nodesets(vdd, ea="xdut.xcore.xea", follower="xdut.xcore.xfol"):
+    """The .nodeset line of both amplifiers' N1 and the error amplifier's D1 and D2 (either may be None)."""
+    terms = []
+    if ea:
+        terms += [f"v({ea}.n1)={vdd - EA_N1_BELOW_VDD:.4g}", f"v({ea}.d1)={EA_CASCODE_SOURCES}",
+                  f"v({ea}.d2)={EA_CASCODE_SOURCES}"]
+    if follower:
+        terms.append(f"v({follower}.n1)={vdd - FOLLOWER_N1_BELOW_VDD:.4g}")
+    return ".nodeset " + " ".join(terms)
 SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 
 
@@ -106,7 +118,7 @@ iload vref 0 dc {run.iload}
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
 * start Newton near the working point; every point is still checked against its level
 .nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={level!r} v(xdut.xcore.vfilt)={level!r} v(vref)={level!r}
-{AMPLIFIER_NODESET.format(vdd075=run.vdd - 0.75, vdd070=run.vdd - 0.7)}
+{amplifier_nodesets(run.vdd)}
 .end
 """
     path = run.folder / "tb.spice"

@@ -231,8 +231,8 @@ xdiv vtop 0 vdd rng vsel rng_div
 xlpf vsel vfilt 0 lpf
 
 .nodeset v(vtop)=1.2 v(vsel)={level!r} v(vfilt)={level!r}
-* the ea's N1, D1 and D2 start off at zero, where Newton fails (bench.AMPLIFIER_NODESET)
-.nodeset v(xea.n1)={run.vdd - 0.75:.4g} v(xea.d1)=0.6 v(xea.d2)=0.6
+* the ea's N1, D1 and D2 start off at zero, where Newton fails
+{bench.amplifier_nodesets(run.vdd, ea="xea", follower=None)}
 .end
 """
     path = run.folder / "core.spice"
@@ -252,7 +252,7 @@ def output_deck(run, vtop, transient=False):
         top = f"vtop_drive vtop_source 0 dc {vtop!r} ac 1"
         rng = f"vrng rng_drive 0 dc {run.vdd * run.rng!r}"
         start = (f".nodeset v(vsel)={level!r} v(vfilt)={level!r} v(vref)={level!r}\n"
-                 f".nodeset v(xfol.n1)={run.vdd - 0.7:.4g}")
+                 f"{bench.amplifier_nodesets(run.vdd, ea=None, follower='xfol')}")
     deck = f"""\
 * Eistrim output path: bias, range divider, filter and follower from VTOP ({run.corner or 'no corner'})
 .include "{run.header}"

@@ -34,3 +34,12 @@ def test_a_failed_point_fails_the_sweep():
     with Session(CASES / "divider_tc.spice") as session:
         with pytest.raises(SimulationError):
             sweep_by_points(session, "nonexistent_node", sweep=(0, 10, 5))
+
+
+def test_amplifier_nodesets_follow_the_supply_and_drop_an_absent_amplifier():
+    from eistrim.bench import amplifier_nodesets
+    line = amplifier_nodesets(1.8)
+    assert line == (".nodeset v(xdut.xcore.xea.n1)=1.05 v(xdut.xcore.xea.d1)=0.6 v(xdut.xcore.xea.d2)=0.6"
+                    " v(xdut.xcore.xfol.n1)=1.1")
+    assert amplifier_nodesets(1.98, ea=None, follower="xfol") == ".nodeset v(xfol.n1)=1.28"
+    assert "xfol" not in amplifier_nodesets(1.7, ea="xea", follower=None)

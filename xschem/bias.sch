@@ -46,20 +46,8 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=NB_FOL}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
 T {follower's own bias unit} 650 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 200 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l24 lab=NB_EA}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l25 lab=VSS}
-T {wire estimate: NB_EA to the ea's tails and the start-up's sense device, ~300 um} 30 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 350 0 0 {name=Cw2 m=1 value=30f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 320 0 1 {name=l26 lab=NB_FOL}
-C {devices/lab_pin.sym} 0 380 0 1 {name=l27 lab=VSS}
-T {wire estimate: NB_FOL to the follower's tails and sink, ~300 um} 30 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l28 lab=VTOP}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l29 lab=VSS}
-T {wire estimate: VTOP from the core's top to RB, ~200 um} 630 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 350 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 600 320 0 1 {name=l30 lab=PG}
 C {devices/lab_pin.sym} 600 380 0 1 {name=l31 lab=VSS}
 T {wire estimate: PG between MF1 and the pfet mirror, ~50 um} 630 340 0 0 0.2 0.2 {}
-T {wire estimates at ~0.1 fF/um of metal2} 0 420 0 0 0.2 0.2 {}
+T {wire estimates at ~0.1 fF/um of metal2; NB_EA, NB_FOL and VTOP run between blocks, so theirs are in the top (spice/eistrim.spice)} 0 420 0 0 0.2 0.2 {}

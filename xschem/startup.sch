@@ -58,8 +58,4 @@ C {devices/capa.sym} 600 200 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="w
 C {devices/lab_pin.sym} 600 170 0 1 {name=l28 lab=NI}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l29 lab=VSS}
 T {wire estimate: NI from MSW to RINJ, ~30 um} 630 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 350 0 0 {name=Cw4 m=1 value=15f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 320 0 1 {name=l30 lab=INJ}
-C {devices/lab_pin.sym} 600 380 0 1 {name=l31 lab=VSS}
-T {wire estimate: INJ from RINJ to VTOP at the core, ~150 um} 630 340 0 0 0.2 0.2 {}
-T {wire estimates at ~0.1 fF/um of metal2; SENSE is NB_EA, whose estimate is in bias} 0 420 0 0 0.2 0.2 {}
+T {wire estimates at ~0.1 fF/um of metal2; SENSE (NB_EA) and INJ (VTOP) run between blocks, so theirs are in the top (spice/eistrim.spice)} 0 420 0 0 0.2 0.2 {}
