@@ -13,7 +13,7 @@ lever and the chopped error amplifier, in the plan "Eistrim architecture", secti
 before any design work on them, added P5-1 to P5-10; their fixes are in the plan, and their tests
 come with those steps. This table keeps each finding: the failing case, its severity, the fix built
 into the circuit (or the reason for none), and the bench or run that covers it. "Now" gives where
-each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit b296666
+each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 45d8d44
 (the PTAT core and the error amplifier extracted from their layouts, every other block as its
 schematic) unless another run is named; a part not built yet stands on ``signoff/pending``.
 
@@ -76,7 +76,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``startup`` at every corner and both RNG, from a 10 us ramp and from an all-zero state,
        printing the injector's last current (row ``startup_injector_off``, under 1 nA). Now:
        settles in 269 us (ramp) and 262 us (all-zero) at tt, RNG 0, 297 us worst (slow, RNG 1);
-       the injector ends at 20.5 pA worst (fast, RNG 1). From 1 ms and 10 ms ramps at slow and
+       the injector ends at 20.2 pA worst (fast, RNG 0). From 1 ms and 10 ms ramps at slow and
        fast, and with 3 sigma of amplifier offset at slow, it starts too (``doc/crossings.md``).
    * - DR-6
      - Trim and range switches below threshold at 1.7 V, slow, -40 C: 0.1 to 1 Mohm, whose noise
@@ -341,7 +341,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        Newton converge alone; each point still solves its own operating point and keeps its level
        check, and no row, corner, sample or fault is dropped (``doc/failures.md``).
      - CI time of the whole run, in the README. Now: ``.ci/run`` on a clean clone of commit
-       b296666 in 5.9 minutes on 8 cores, every row, corner, sample and fault kept; ``signoff sim
+       45d8d44 in 6.0 minutes on 8 cores, every row, corner, sample and fault kept; ``signoff sim
        signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0`` in 14.9 s on commit 74457dc
        with other runs on the machine.
    * - R4-14

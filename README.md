@@ -55,8 +55,8 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-b296666 (`build/signoff/*/spec/values.csv` and `table.md`; a run on commit 766b2b0 gave the
-same). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
+45d8d44 (`build/signoff/*/spec/values.csv` and `table.md`; runs on commits 766b2b0 and b296666
+gave the same figures at the precision quoted here). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
 from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V,
 27 C); "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 125 C, low), both RNG settings.
@@ -96,7 +96,7 @@ measured in place in the whole part, 1.82 kohm at fast and 6.71 kohm at slow (at
 (fast, code 0; at least 45, `ea_stab`); PSRR with the high control pins on the rippled supply at 0
 and 100 uA, 46.1 dB least (slow, RNG 1; at least 40, `psrr_load`); tap difference held by the
 start-up injector alone 18.0 mV least (slow; at least 5, `startup_hold`), 29.1 mV least over 30
-mismatch samples at tt; the injector's current at the end of start-up 20.5 pA worst (fast, RNG 1;
+mismatch samples at tt; the injector's current at the end of start-up 20.2 pA worst (fast, RNG 0;
 under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
 119.9 mV (slow, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
 0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`).
@@ -120,7 +120,7 @@ generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the thr
 (caught by the model's agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the
 transistors' search picks another code, whose model lies steps away) and the decoder selecting the
 tap one above the code (caught by the decoder's bench, 68 failures); all four in the run of commit
-b296666.
+45d8d44.
 
 ## Layout
 
@@ -169,12 +169,12 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit b296666 it ran 5.9 minutes on this machine's 8 cores, alone (6.0 minutes on commit 766b2b0,
-with the same figures; 62 minutes on commit 7552a51, before the nodesets of `doc/failures.md`,
-"Whole circuit: every operating point through gmin stepping"). Of the 29.2 run-minutes of the
-`eistrim` configuration's benches in that run, the 66 `tc` runs take 40 %, the 6 start-up
-transients 15 %, the 6 `model` runs and the 33 `startup_hold` runs 9 % each, and the 60 `fol_vos`
-runs 5 %; its planted faults take 67 s and those of `ptat_core` 23 s.
+commit 45d8d44 it ran 6.0 minutes on this machine's 8 cores, alone (62 minutes on commit 7552a51,
+before the nodesets of `doc/failures.md`, "Whole circuit: every operating point through gmin
+stepping"). Of the 28.9 run-minutes of the `eistrim` configuration's benches in that run, the 66
+`tc` runs take 42 %, the 6 start-up transients 17 %, the 6 `model` runs and the 33 `startup_hold`
+runs 8 % each, and the 60 `fol_vos` runs 5 %; its planted faults take 66 s and those of
+`ptat_core` 26 s.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 

@@ -53,6 +53,10 @@ and for `ea_stab` the three codes). The table is typed out from the run's
 `build/crossings/corners/spec/values.csv` by `scripts/crossings_table.py`. Every run converged and
 passed its level check, and every binding row and every row of the project's own is met at every
 crossing.
+Commit 45d8d44 later took out the second wire estimates of VTOP, NB_EA and NB_FOL that the bias
+and start-up schematics had carried beside the top's own (about 95 fF in all). At the sign-off
+corners that moved no figure at the precision quoted in the README; the crossings were not run
+again.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_cold_low_rc_low | ff_hot_high_rc_high | ff_cold_low | sf | fs | sf_cold_high_rc_high | fs_hot_low_rc_low |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -180,7 +180,7 @@ does that, and the bench now uses the resistor, `doc/failures.md`.)
 From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.2 us
 (RNG 0) and 271.9 us (RNG 1) at tt, and 297.1 us at worst (slow, RNG 1). The filter's time constant
 (about 40 us) sets most of this. The start-up injector lets go once the core conducts, and carries
-20.5 pA at most at the end of the run (fast, RNG 1). Start-up from 1 ms and 10 ms ramps, and with
+20.2 pA at most at the end of the run (fast, RNG 0). Start-up from 1 ms and 10 ms ramps, and with
 3 sigma of error-amplifier offset at slow, was run once outside the sign-off run and met
 (`doc/crossings.md`).
 
@@ -241,7 +241,7 @@ transistors' search picked. The typical parameters are committed as `model/eistr
 | fast | 1 | 16 | -0.034 mV | 110 C |
 
 *Row model_agreement (at most 1 mV at every temperature point of each corner), from the whole
-`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit b296666.*
+`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 45d8d44.*
 
 With TRIM4 and TRIM3 swapped at the decoder in the top netlist (the planted fault
 `tests/faults/trim_bits_swapped.patch`), the transistors' search picks code 23 at tt, whose model
@@ -299,7 +299,7 @@ out well above their estimate.
 ## Specification rows
 
 Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
-clean clone of commit b296666 (the README's results table), unless the row says otherwise. The
+clean clone of commit 45d8d44 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
 RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
@@ -344,7 +344,7 @@ The project adds rows of its own to the `eistrim` configuration, from the same r
 | psrr_load | 40 dB min | 46.1 dB least (slow, RNG 1, 100 uA), high pins on the rippled supply, 0 and 100 uA | tt, slow, fast | transistors, `psrr_load` |
 | startup_hold_margin | 5 mV min | 18.0 mV least (slow) | tt, slow, fast | transistors, `startup_hold` |
 | startup_hold_margin_mismatch | 5 mV min | 29.1 mV least | tt, 30 samples | transistors, `startup_hold` |
-| startup_injector_off | 1 nA max | 20.5 pA (fast, RNG 1) | tt, slow, fast | transistors, `startup` |
+| startup_injector_off | 1 nA max | 20.2 pA (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
 | amplifier_headroom | 50 mV min | 119.9 mV (slow, RNG 0) | tt, slow, fast | transistors, `headroom` |
 | follower_offset_sigma | 1 mV max | 0.600 / 0.598 mV | tt, 30 samples | transistors, `fol_vos` |
 
