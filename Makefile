@@ -131,7 +131,7 @@ PLOT_CORNERS_psrr := tt
 PLOT_CORNERS_noise := tt,slow
 PLOT_CORNERS_startup := tt
 PLOT_BENCHES := tc trim psrr noise startup
-PLOT_INPUTS := signoff/eistrim.toml signoff/eistrim.limits.toml $(wildcard spice/*.spice benches/*.sp eistrim/*.py) \
+PLOT_INPUTS := signoff/eistrim.toml signoff/eistrim.limits.toml $(wildcard spice/*.spice benches/*.sp eistrim/*.py eistrim/model/*.py) \
   $(NETLISTS) $(BUILD)/trim_dec/trim_dec.spice $(BUILD)/layout/ptat_core.gds $(BUILD)/layout/ea.gds
 COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with uncommitted changes')
 

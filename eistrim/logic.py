@@ -7,6 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import bench
+from .bench import BenchError
+from .model import parameters
+from .model.icarus import write_parameters
+from .model.numerics import ModelError
+from .ngspice import SimulationError
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "trim_dec.sv"
 BENCH = ROOT / "tb" / "trim_dec_tb.sv"
@@ -110,12 +117,28 @@ def logic(folder, model, parameters):
     return [("failures", failures), ("unknown_outputs", unknown_rtl + unknown_gates)]
 
 
+def fresh_parameters(folder):
+    """The model's parameters from the block benches of this signoff run (its corner, its cells), so
+    that the bench runs the model that this circuit gives, not a committed file."""
+    run = bench.conditions(os.environ)
+    with open(folder / "parameters.log", "w") as log_file:
+
+        def log(text):
+            log_file.write(text + "\n")
+
+        values, gains = parameters.make(run, log)
+    write_parameters(folder / "eistrim_params.svh", values, gains,
+                     f"Block benches of python3 -m eistrim.logic at corner {run.corner or 'none'} (VDD {run.vdd:g} V)")
+    return folder
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistrim.logic",
-                                     description="Run the decoder's self-checking bench and power-up test in Icarus.")
+                                     description="Run the decoder's self-checking bench and power-up test in Icarus. "
+                                                 "Under signoff, the model's parameters come from this run's block benches.")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--model", default=str(MODEL), help=f"folder of eistrim.sv (default {MODEL})")
-    parser.add_argument("--parameters", help="folder of eistrim_params.svh (default: the model's folder)")
+    parser.add_argument("--parameters", help="folder of an eistrim_params.svh to use instead of this run's block benches")
     arguments = parser.parse_args(argv)
     folder = arguments.out or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -125,8 +148,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         model = Path(arguments.model).resolve()
-        figures = logic(folder, model, Path(arguments.parameters).resolve() if arguments.parameters else model)
-    except (LogicError, OSError) as error:
+        if arguments.parameters:
+            parameters = Path(arguments.parameters).resolve()
+        elif os.environ.get("SIGNOFF_NETLIST"):
+            parameters = fresh_parameters(folder)
+        else:
+            raise LogicError("no parameters: run under signoff (its block benches make them) or give --parameters")
+        figures = logic(folder, model, parameters)
+    except (LogicError, OSError, BenchError, SimulationError, ModelError, ValueError) as error:
         print(f"logic failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

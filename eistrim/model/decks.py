@@ -1,0 +1,109 @@
+"""What the block benches share: their temperatures and conditions, the lines that open a deck, the
+pins' drivers, and the readings of .noise and of a transient."""
+
+import math
+import re
+
+from .. import bench
+from ..search import BITS
+from .numerics import ModelError
+
+CODES = 2 ** BITS
+# The fits take their points here, none on the comparison grid (every 5 C from -40 to 125 C) and
+# none at 27 C: every 15 C from -42.5 to 122.5 C, and 127.5 C to hold the top end.
+FIT_TEMPERATURES = [-42.5 + 15 * index for index in range(12)] + [127.5]
+# the model's parameters are taken at the corner's supply and the full ADC load
+FIT_LOAD = 100e-6
+# The supply terms are slopes taken at the middle of the specification's supply range, 1.84 V, from
+# 50 mV either side: for a law with some curvature that slope is the chord from 1.7 to 1.98 V, which
+# the model then follows from the fit's supply to either end.
+SUPPLY_RANGE = (1.7, 1.98)
+SUPPLY_MIDDLE = sum(SUPPLY_RANGE) / 2
+SUPPLY_STEP = 0.05
+NOISE_BAND = (10, 100e3)
+NOISE_POINTS_PER_DECADE = 20
+# A VTOP source stands in for the error amplifier's drive; its resistance is of the order of the
+# closed loop's output resistance at VTOP, and the branches' few microamperes drop about 0.1 mV on
+# it, which the benches read at VTOP itself.
+VTOP_SOURCE_OHMS = 10
+
+
+def opening(run, title):
+    return f"""\
+* {title} ({run.corner or 'no corner'})
+.include "{run.header}"
+.include "{run.netlist}"
+"""
+
+
+def supply_pin(vdd, ac=False):
+    return f"vsupply supply 0 dc {vdd!r}{' ac 1' if ac else ''}\nrsupply supply vdd 1"
+
+
+def trim_pins():
+    """TRIM4..TRIM0 through 1 kohm, set by bench.set_code."""
+    return "\n".join(f"vtrim{bit} trim{bit}_drive 0 dc 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
+                     for bit in reversed(range(BITS)))
+
+
+def rng_pin(vdd, rng):
+    return f"vrng rng_drive 0 dc {vdd * rng!r}\nrrng rng_drive rng 1k"
+
+
+def selects():
+    return " ".join(f"sel{index}" for index in range(CODES))
+
+
+def taps():
+    return " ".join(f"ta{index}" for index in range(CODES))
+
+
+def code_level(rng, code):
+    """The level that the trim bench holds each code to: the code's share of the trim range."""
+    return bench.LEVELS[rng] * (1 + (code - bench.MIDDLE_CODE) * bench.STEP_PCT / 100)
+
+
+def noise_points():
+    low, high = NOISE_BAND
+    return round(math.log10(high / low) * NOISE_POINTS_PER_DECADE) + 1
+
+
+def noise_density(session, output, source):
+    """(frequencies, output V/sqrt(Hz), input-referred density) of .noise over the noise band, at
+    the operating point that the session's last analysis left (checked there by its caller)."""
+    low, high = NOISE_BAND
+    points = noise_points()
+    totals = session.analysis(f"noise {output} {source} dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}")
+    # plot numbers run on from earlier sessions in the same process, so the spectrum's plot is found by its title
+    spectra = [line.split()[0] for line in session.command("setplot") if "Noise Spectral Density" in line]
+    if len(spectra) != 1:
+        raise ModelError(f"expected one noise spectrum after .noise, found {spectra}")
+    frequencies = session.vector(spectra[0], "frequency", points)
+    density = session.vector(spectra[0], "onoise_spectrum", points)
+    referred = session.vector(spectra[0], "inoise_spectrum", points)
+    session.command(f"destroy {spectra[0]} {totals}")
+    return frequencies, density, referred
+
+
+def transfer(session, expression):
+    """|expression| of an AC run over the noise band, at the frequencies of noise_density."""
+    low, high = NOISE_BAND
+    plot = session.analysis(f"ac dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}")
+    session.command(f"let transfer = mag({expression})")
+    values = session.vector(plot, "transfer", noise_points())
+    session.command(f"destroy {plot}")
+    return values
+
+
+def transient(session, command, nodes):
+    """(times, {node: volts}) of one transient run."""
+    plot = session.analysis(command)
+    printed = " ".join(session.command("print length(time)"))
+    match = re.search(r"=\s*([0-9.e+-]+)", printed)
+    if not match:
+        raise ModelError(f"can't read the length of the transient from {printed!r}")
+    length = round(float(match.group(1)))
+    times = session.vector(plot, "time", length)
+    values = {node: session.vector(plot, node, length) for node in nodes}
+    session.command(f"destroy {plot}")
+    return times, values
