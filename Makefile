@@ -166,7 +166,7 @@ plot-model-sweep:
 # ---- logic ----
 # the trim decoder: Icarus bench and power-up test, then the kit's stock OpenROAD flow (about a minute)
 .PHONY: logic flow
-logic: decoder
+logic: all
 	signoff sim signoff/eistrim.toml logic -j 1 --out $(BUILD)/logic
 
 flow:

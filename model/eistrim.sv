@@ -77,8 +77,8 @@ module eistrim #(
                    + (trim_gain(index) - 1.0) * (TRIM_TC1 * delta + TRIM_TC2 * delta * delta);
   endfunction
 
-  // The balance moves with the supply, which reaches the core through the decoder and the trim
-  // switches (some tens of uV/V).
+  // The balance moves with the supply, which reaches the core through the trim switches (some tens
+  // of uV/V).
   function automatic real vtop0(input int index, input real celsius, input real supply);
     real delta;
     delta = celsius - TRIM_TEMP_C;

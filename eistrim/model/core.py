@@ -1,19 +1,19 @@
-"""The core alone: decoder, trim switches and PTAT core under a VTOP source, with no amplifier loop.
+"""The core alone: the trim switches and the PTAT core under a VTOP source, with no amplifier loop;
+the switches' selects come from sources, one-hot, as the decoder (a block of its own) drives them.
 
 Its bench finds, at each temperature, the VTOP at which the two taps that the error amplifier
 compares are equal (INA = TB), by a search on the VTOP source. The fit reads that balance as
     VTOP0(T, code) = VEB1(T) + P(T) g(code, T)
 with VEB1 the emitter-base voltage of Q1 (node A), P the PTAT term, g the trim gain, and the taps'
 difference around it as INA - TB = S(T) (VTOP - VTOP0). The balance moves with the supply, which
-reaches the core through the decoder and the trim switches, by PSR(T) (VDD - VDD_FIT): some tens of
-uV/V at VTOP.
+reaches the core through the trim switches (their supply and their selects' level), by
+PSR(T) (VDD - VDD_FIT): some tens of uV/V at VTOP.
 """
 
 import math
 from dataclasses import dataclass
 
 from .. import bench
-from ..bench import set_code
 from ..ngspice import Session
 from . import decks
 from .decks import CODES, FIT_TEMPERATURES, SUPPLY_MIDDLE, SUPPLY_STEP
@@ -32,13 +32,12 @@ SLOPE_STEP = 1e-3
 
 
 def deck(run):
-    text = decks.opening(run, "Eistrim core alone: decoder, trim switches and PTAT core under a VTOP source") + f"""
+    text = decks.opening(run, "Eistrim core alone: trim switches and PTAT core under a VTOP source") + f"""
 {decks.supply_pin(run.vdd)}
-{decks.trim_pins()}
+{decks.select_pins()}
 vtop_drive vtop_source 0 dc 1.2 ac 1
 rtop vtop_source vtop {decks.VTOP_SOURCE_OHMS}
 
-xdec vdd 0 trim4 trim3 trim2 trim1 trim0 {decks.selects()} trim_dec
 xmux vdd 0 {decks.selects()} {decks.taps()} ina trim_mux
 xptat vtop 0 {decks.taps()} tb a b ptat_core
 * the error amplifier's inputs as the taps' load: the top's wire estimates (its gates draw no current)
@@ -99,7 +98,7 @@ class CoreBench:
 
 def measure(run):
     with decks_session(run) as session:
-        set_code(session, REFERENCE_CODE, run.vdd)
+        decks.select(session, REFERENCE_CODE, run.vdd)
         reference, supply, guess = [], [], 1.2
         for temperature in FIT_TEMPERATURES:
             reference.append(balance(session, temperature, guess, with_slope=True))
@@ -114,20 +113,20 @@ def measure(run):
         trimmed = balance(session, bench.TRIM_TEMPERATURE, guess)
         codes = []
         for code in range(CODES):
-            set_code(session, code, run.vdd)
+            decks.select(session, code, run.vdd)
             scale = decks.code_level(run.rng, code) / decks.code_level(run.rng, REFERENCE_CODE)
             codes.append(balance(session, bench.TRIM_TEMPERATURE, trimmed.source * scale))
 
         ends = {}
         for code in END_CODES:
-            set_code(session, code, run.vdd)
+            decks.select(session, code, run.vdd)
             ends[code], guess = [], codes[code].source
             for temperature in FIT_TEMPERATURES:
                 ends[code].append(balance(session, temperature, guess))
                 guess = ends[code][-1].source
 
         # the taps' difference noise, VTOP held, at the noise bench's code and 27 C
-        set_code(session, NOISE_CODE, run.vdd)
+        decks.select(session, NOISE_CODE, run.vdd)
         held = balance(session, bench.TRIM_TEMPERATURE, codes[NOISE_CODE].source, with_slope=True)
         session.operating_point(bench.TRIM_TEMPERATURE, ["vtop"])
         frequencies, tap_noise, _ = decks.noise_density(session, "v(ina,tb)", "vtop_drive")
@@ -137,7 +136,7 @@ def measure(run):
 def supply_at(session, vdd, code):
     """The supply, and the trim pins that sit on it, at vdd."""
     session.alter("vsupply", vdd)
-    set_code(session, code, vdd)
+    decks.select(session, code, vdd)
 
 
 def decks_session(run):
@@ -237,7 +236,7 @@ def fit(core, log):
         f"{worst_residual(slope, temperatures, slopes, t0_c):.2e}")
 
     psr = fit_polynomial(temperatures, core.supply, PSR_DEGREE, t0_c)
-    log(f"core, supply term dVTOP0/dVDD (through the decoder and the trim switches): {min(core.supply) * 1e6:.2f} to "
+    log(f"core, supply term dVTOP0/dVDD (through the trim switches): {min(core.supply) * 1e6:.2f} to "
         f"{max(core.supply) * 1e6:.2f} uV/V, fit residual {worst_residual(psr, temperatures, core.supply, t0_c) * 1e9:.1f} nV/V")
 
     parameters = dict(T0_K=t0_k, VEB0=veb0, VG0=vg0, ETA=eta, VEB_CURRENT_TC=current_tc, P0=ptat_coefficients[0])

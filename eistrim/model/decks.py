@@ -40,10 +40,20 @@ def supply_pin(vdd, ac=False):
     return f"vsupply supply 0 dc {vdd!r}{' ac 1' if ac else ''}\nrsupply supply vdd 1"
 
 
-def trim_pins():
-    """TRIM4..TRIM0 through 1 kohm, set by bench.set_code."""
-    return "\n".join(f"vtrim{bit} trim{bit}_drive 0 dc 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
-                     for bit in reversed(range(BITS)))
+def select_pins(code=None, ramp=None, vdd=None):
+    """The trim switches' 32 selects, each from a source through 1 kohm, as the decoder drives them:
+    static at 0 V (set by select), or with the select of code rising with the supply's ramp."""
+    lines = []
+    for index in range(CODES):
+        drive = f"pwl(0 0 {ramp!r} {vdd!r})" if ramp is not None and index == code else "dc 0"
+        lines += [f"vsel{index} sel{index}_drive 0 {drive}", f"rsel{index} sel{index}_drive sel{index} 1k"]
+    return "\n".join(lines)
+
+
+def select(session, code, vdd):
+    """One-hot select of code at the supply's level, the decoder's function, the rest at 0 V."""
+    for index in range(CODES):
+        session.alter(f"vsel{index}", vdd if index == code else 0.0)
 
 
 def rng_pin(vdd, rng):

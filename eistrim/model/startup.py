@@ -1,5 +1,6 @@
-"""The core loop's own start: decoder, trim switches, core, error amplifier, bias, start-up, range
-divider and filter, from the supply's ramp, with no ideal source at VTOP.
+"""The core loop's own start: trim switches (their select from a source that rises with the supply),
+core, error amplifier, bias, start-up, range divider and filter, from the supply's ramp, with no
+source at VTOP.
 
 Its bench times VFILT, the follower's input, from the supply crossing VDD_START until it stays
 within 0.1 % of its final value; the follower's lag behind VFILT (its own bench) is added:
@@ -23,20 +24,14 @@ VDD_START = 1.65
 
 
 def deck(run):
-    trims = []
-    for bit in reversed(range(5)):
-        high = CODE >> bit & 1
-        drive = f"pwl(0 0 {RAMP!r} {run.vdd!r})" if high else "dc 0"
-        trims += [f"vtrim{bit} trim{bit}_drive 0 {drive}", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
-    trim_lines = "\n".join(trims)
     text = decks.opening(run, "Eistrim core loop from the supply's ramp, code 15") + f"""
 vsupply supply 0 pwl(0 0 {RAMP!r} {run.vdd!r})
 rsupply supply vdd 1
 vrng rng_drive 0 pwl(0 0 {RAMP!r} {run.vdd * run.rng!r})
 rrng rng_drive rng 1k
-{trim_lines}
+* the select of code 15 rises with the supply, as the decoder's output does
+{decks.select_pins(CODE, RAMP, run.vdd)}
 
-xdec vdd 0 trim4 trim3 trim2 trim1 trim0 {decks.selects()} trim_dec
 xmux vdd 0 {decks.selects()} {decks.taps()} ina trim_mux
 xptat vtop 0 {decks.taps()} tb a b ptat_core
 xea ina tb vtop vdd 0 nb_ea ea
