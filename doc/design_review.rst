@@ -13,7 +13,7 @@ lever and the chopped error amplifier, in the plan "Eistrim architecture", secti
 before any design work on them, added P5-1 to P5-10; their fixes are in the plan, and their tests
 come with those steps. This table keeps each finding: the failing case, its severity, the fix built
 into the circuit (or the reason for none), and the bench or run that covers it. "Now" gives where
-each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 45d8d44
+each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit b348b10
 (the PTAT core and the error amplifier extracted from their layouts, every other block as its
 schematic) unless another run is named; a part not built yet stands on ``signoff/pending``.
 
@@ -103,8 +103,9 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        g(c), with a temperature coefficient of the trimmed share of its own (``model/eistrim.sv``).
      - ``trim`` (all 32 codes at 27 C). Now: steps 0.2439 to 0.2459 % over all corners, reach
        -3.782 % and +3.784 % at worst; at the crossings 3.770 % at worst (``doc/crossings.md``).
-       ``model`` (row ``model_agreement``): the model within 0.039 mV of the transistors at every
-       temperature point (slow, RNG 1, code 14).
+       ``model`` (row ``model_agreement``): the model within 0.049 mV of the transistors at every
+       5 C point (slow, RNG 1, code 14), and within 0.082 mV at every code at -40 and 125 C (row
+       ``model_codes``; CI run of commit b348b10).
    * - DR-9
      - The offset budget is spent to the limit; a 30-sample sigma can read above 0.4 mV.
      - likely misses ``ea_offset_sigma``
@@ -173,7 +174,7 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - ``iq`` takes the mean over 600 to 700 us and gives no figure unless VREF and the current are
        steady over that window; each start-up run presets its measure and refuses a settling point
        without 100 us of settled VREF after it.
-     - ``iq``, ``startup`` (``doc/failures.md``). Now: 132.5 / 133.3 uA at tt (RNG 0 / 1); start-up 297.1 us worst (slow, RNG 1).
+     - ``iq``, ``startup`` (``doc/failures.md``). Now: 132.5 / 133.3 uA at tt (RNG 0 / 1); start-up 297.2 us worst (slow, RNG 1).
    * - R3-5
      - The corners move both poly sheets together, so no run covered the sheets apart, which
        bounds f; the trim's reach at slow was thin.
@@ -219,20 +220,35 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - The model's agreement is nearly circular: its core block is the whole circuit without the
        follower, its fit temperatures lie on the comparison grid, and 27 C agrees by construction.
      - serious (the 1 mV row proves little)
-     - No fix yet. The model's repair comes with the next step of the work: parameters from
-       separate block benches (the core with a servo, ea, rng_div, the follower's offset), fitted
-       off the comparison grid.
-     - ``model`` (row ``model_agreement``), and a fault that moves one block but not the whole
-       circuit's fit, both with that repair. Now: 0.039 mV worst on the present fit, which proves
-       little.
+     - Parameters from separate block benches (``eistrim/model/``, one file a block with its fit):
+       the core alone (trim switches and PTAT core, selects from sources) under a VTOP source, its
+       balance found by a search on that source with no amplifier; the error amplifier with its
+       output on a VTOP source at the core's balance, its offset the input difference at which that
+       source carries no current; the range divider's ratio; the follower's offset, gain, output
+       resistance and supply term; the core loop's own start. All at 13 temperatures from -42.5 to
+       127.5 C, none on the 5 C comparison grid and none at 27 C. ``model/eistrim.sv`` states each
+       block's law.
+     - ``model_agreement`` (every 5 C point), and the new rows ``model_codes`` (every code at -40
+       and 125 C), ``model_supply`` and ``model_load``. Now: 0.049, 0.082, 0.049 and 0.052 mV worst
+       over the three corners and both RNG settings (CI run of commit b348b10). The planted fault of
+       the swapped trim bits is still caught (20.8 to 26.1 mV). A fault that moves one block but not
+       the whole circuit's fit: the model's supply term of the wrong sign (next row).
    * - R4-3
      - The model's supply and load terms are never compared: the supply term multiplied by -100
        left the model's sweep byte-identical; its noise density and start-up delay are not held to
        the transistor rows.
      - serious (half of the model is unchecked)
-     - No fix yet; with the model's repair in the next step: comparisons at 1.7 and 1.98 V and at
-       0 and 100 uA, and the noise density and the delay held to ``noise`` and ``startup``.
-     - New figures of the ``model`` bench, with that repair.
+     - The model bench compares at 1.7 and 1.98 V and with no load as well as at the fit's supply
+       and 100 uA, and holds the model's change from 1.7 to 1.98 V and from 100 uA to no load to
+       the transistors' change (VREF moves only 42 to 88 uV and 329 to 632 uV there, which a 1 mV
+       row can't see). It runs the ``noise`` and ``startup`` decks at the same corner and prints the
+       model's noise and delay as ratios to theirs. The supply terms are slopes at 1.84 V, the
+       middle of the range; the core has one of its own (``doc/failures.md``, "Model: the supply
+       term short of the part's own").
+     - ``model_supply``, ``model_load`` (1 mV), ``model_supply_step``, ``model_load_step``
+       (20 uV): 3.1 and 3.9 uV worst; ``noise_ratio`` 0.987 to 1.007, ``delay_ratio`` 0.983 to
+       0.986 (CI run of commit b348b10). The planted fault ``tests/faults/model_supply_sign.patch``
+       (the supply term's sign flipped) is caught by ``model_supply_step`` at 114.8 to 173.2 uV.
    * - R4-4
      - ``trim_mux_ron`` measured a circuit that no longer exists: the deck drove ideal level
        sources and a string of 31 equal res_generic_po units, not the built graded res_high_po
@@ -279,15 +295,24 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        bench reads the committed ``model/eistrim_params.svh``; the delay takes an ideal VTOP ramp
        from another time origin.
      - minor
-     - No fix yet; with the model's repair in the next step: parameters fresh from the same CI
-       run, and the delay from the core's own start.
-     - ``logic`` (its failures figure) and the model's delay figure, with that repair.
+     - The decoder's bench (``python3 -m eistrim.logic``) makes the model's parameters with the
+       block benches of the same run at tt and runs on them. The delay is the core loop's own start
+       from the start-up bench's supply ramp (no source at VTOP), timed from the supply's crossing
+       of 1.65 V, plus the follower's lag from its bench.
+     - ``logic``: 0 failures of 192 checks on that run's parameters; the model's delay 0.983 to
+       0.986 times the ``startup`` deck's settling time (CI run of commit b348b10).
    * - R4-8
      - The model's numerics have no known-answer tests: ``fit_parameters``, ``integrate``, the
        output derivatives and ``spice_value`` in ``eistrim/model.py``.
      - minor
-     - No fix yet; with the model's repair in the next step, a known answer for each.
-     - pytest, with that repair.
+     - Known-answer tests in ``tests/test_model.py``: each block's fit recovers the parameters of a
+       known law (core, error amplifier, divider, follower); the trapezoid integral, the central
+       difference, the root search, ``spice_value``, the crossing time and the noise sum against
+       values worked out by hand; the model in Icarus against a point worked out by hand at 25 C
+       with the supply and the load off their fit values. The root search's test found a fault
+       (``doc/failures.md``, "Model: the amplifier's transconductance from a halved end value"),
+       mended.
+     - pytest (part of ``make test``).
    * - R4-9
      - The core's metal resistance is never simulated: the extraction is of capacitance only; about
        154 ohm of metal2 under the A tap and 175 ohm under TB run out to straps at the right edge
@@ -341,7 +366,8 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        Newton converge alone; each point still solves its own operating point and keeps its level
        check, and no row, corner, sample or fault is dropped (``doc/failures.md``).
      - CI time of the whole run, in the README. Now: ``.ci/run`` on a clean clone of commit
-       45d8d44 in 6.0 minutes on 8 cores, every row, corner, sample and fault kept; ``signoff sim
+       45d8d44 in 6.0 minutes on 8 cores, every row, corner, sample and fault kept, and on commit
+       b348b10, with the model's block benches and comparisons (R4-2, R4-3), in 15.8 minutes; ``signoff sim
        signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0`` in 14.9 s on commit 74457dc
        with other runs on the machine.
    * - R4-14

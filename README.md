@@ -8,8 +8,9 @@ steps of 0.25 % of VREF, codes 0 and 31 at about -3.8 % and +3.8 %).
 
 The PTAT core and its error amplifier are drawn in Magic and every whole-circuit row runs on their
 extracted netlists; the other blocks are schematics. A real-number SystemVerilog model of VREF
-(`model/eistrim.sv`) takes its parameters from block simulations at each corner and is held to the
-trimmed transistor circuit within 1 mV. The trim decoder (`rtl/trim_dec.sv`) has a self-checking
+(`model/eistrim.sv`) states each block's law and takes its parameters from that block's own bench
+at each corner; it is held to the trimmed transistor circuit within 1 mV at every 5 C point, at
+every code, at both ends of the supply and with no load. The trim decoder (`rtl/trim_dec.sv`) has a self-checking
 bench around the model, a power-up test, and a run through the kit's stock OpenROAD flow. The
 datasheet is `doc/datasheet.md`.
 
@@ -55,8 +56,7 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-45d8d44 (`build/signoff/*/spec/values.csv` and `table.md`; runs on commits 766b2b0 and b296666
-gave the same figures at the precision quoted here). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
+b348b10 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
 from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V,
 27 C); "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 125 C, low), both RNG settings.
@@ -74,7 +74,7 @@ from their layouts and every other block as its schematic. "tt" is the typical c
 | Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.321 mV | | |
 | Error amplifier phase margin, code 15 (`ea_stab`) | 45 deg min | 64.7 deg | | 58.0 deg (fast) |
 | Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.9 / 71.3 deg | 64.9 / 71.3 deg | 55.8 deg (fast, 0 uA) |
-| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.2 us | 271.9 us | 297.1 us (slow, RNG 1) |
+| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.2 us | 271.9 us | 297.2 us (slow, RNG 1) |
 | VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.27 % | -0.26 % | -0.74 % (fast, RNG 0) |
 | Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2439 / 0.2444 % | 0.2439 / 0.2444 % | 0.2439 (tt) / 0.2459 % (fast) |
 | Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.783 / +3.786 % | -3.782 / +3.785 % | -3.782 (tt) / +3.784 % (slow) |
@@ -82,7 +82,7 @@ from their layouts and every other block as its schematic. "tt" is the typical c
 | Noise stretch (`noise`) | 90 uVrms | 55.7 | 68.6 | 68.6 |
 | TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.08 | 18.97 | 20.37 (slow, RNG 0); fast 18.55 to 18.59 |
 | Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 65.2 deg | | 58.5 deg (fast); slow 71.9 |
-| Model against the trimmed transistors, worst temperature point (`model`) | 1 mV | 0.029 mV (code 16) | 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) |
+| Model against the trimmed transistors, worst 5 C point (`model`) | 1 mV | 0.037 mV (code 16) | 0.046 mV (code 16) | 0.049 mV (slow, RNG 1, code 14) |
 | Decoder bench, every code and RNG, decoder and model (`logic`) | 0 failures | 0 of 192 checks | | |
 | Decoder outputs X or Z after power-up, RTL and gates (`logic`) | 0 | 0 | | |
 | Decoder through the stock OpenROAD flow (`flow`): violations / setup / hold slack | 0 / 0 ns / 0 ns min | 0 / 9.13 ns / 8.50 ns | | slow and fast views, 5 % derate |
@@ -99,7 +99,11 @@ start-up injector alone 18.0 mV least (slow; at least 5, `startup_hold`), 29.1 m
 mismatch samples at tt; the injector's current at the end of start-up 20.2 pA worst (fast, RNG 0;
 under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
 119.9 mV (slow, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
-0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`).
+0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`); the model against the transistors at every code
+at -40 and 125 C, 0.082 mV worst (slow, RNG 1, code 31; at most 1, `model_codes`), at 1.7 and
+1.98 V, 0.049 mV (`model_supply`), with no load, 0.052 mV (`model_load`), and its change from 1.7
+to 1.98 V and from 100 uA to no load against the transistors', 3.1 and 3.9 uV worst (at most 20,
+`model_supply_step`, `model_load_step`).
 
 Outside CI, on commit e8279e1: every block's shortest bench and `tc` at nine corner crossings, and
 start-up from 1 ms and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met; the
@@ -109,18 +113,23 @@ sheets drawn apart is +0.08 +- 1.65 % (3 sigma) at tt, and none of 618 trim sear
 sheets apart failed (`doc/spread.md`).
 
 The model's figures come from the real-number model in Icarus against the transistors in the same
-bench (`eistrim/model.py`), the decoder's from Icarus and the flow. No row of the specification is
+bench (`python3 -m eistrim.model`, `eistrim/model/`), whose parameters come from the block benches
+of the same run; its noise over 10 Hz to 100 kHz is 0.987 to 1.007 times the `noise` deck's and its
+start-up delay 0.983 to 0.986 times the `startup` deck's, both run in the model bench at the same
+corner (the datasheet's "Model"). The decoder's figures come from Icarus, around the model on
+parameters from the same run's block benches at tt, and from the flow. No row of the specification is
 pending (`signoff/pending` holds only the note on the missed stretch row).
 
-Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
+Five planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
 the other branch (caught by LVS) and the generic-poly share moved from R4 to R1 in the schematic
 generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the three corners); in
 `signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist
-(caught by the model's agreement, 20.8 to 26.2 mV over the three corners and both RNG settings: the
-transistors' search picks another code, whose model lies steps away) and the decoder selecting the
-tap one above the code (caught by the decoder's bench, 68 failures); all four in the run of commit
-45d8d44.
+(caught by the model's agreement, 20.8 to 26.1 mV over the three corners and both RNG settings: the
+transistors' search picks another code, whose model lies steps away), the model's supply term with
+the wrong sign (caught by the model's supply step, 114.8 to 173.2 uV; its 1 mV rows stay met) and the
+decoder selecting the tap one above the code (caught by the decoder's bench, 68 failures); all five
+in the run of commit b348b10.
 
 ## Layout
 
@@ -169,12 +178,15 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit 45d8d44 it ran 6.0 minutes on this machine's 8 cores, alone (62 minutes on commit 7552a51,
-before the nodesets of `doc/failures.md`, "Whole circuit: every operating point through gmin
-stepping"). Of the 28.9 run-minutes of the `eistrim` configuration's benches in that run, the 66
-`tc` runs take 42 %, the 6 start-up transients 17 %, the 6 `model` runs and the 33 `startup_hold`
-runs 8 % each, and the 60 `fol_vos` runs 5 %; its planted faults take 66 s and those of
-`ptat_core` 26 s.
+commit b348b10 it ran 15.8 minutes on this machine's 8 cores, alone (6.0 minutes on commit 45d8d44,
+before the model's block benches and comparisons; 62 minutes on commit 7552a51, before the
+nodesets of `doc/failures.md`, "Whole circuit: every operating point through gmin stepping"). Of
+the 45.2 run-minutes of the `eistrim` configuration's benches in that run, the 6 `model` runs take
+37 % (each makes the block benches, runs the model at four supplies and loads, sweeps the whole
+circuit four times and every code at -40 and 125 C, and runs the noise and start-up decks), the 66
+`tc` runs 26 %, the 6 start-up transients 12 %, the 33 `startup_hold` runs 6 % and the 60 `fol_vos`
+runs 4 %; its planted faults take 523 s and those of `ptat_core` 24 s. These shares are the spans
+of the run folders' files, summed.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 
@@ -186,7 +198,7 @@ The model, the decoder and the datasheet's plots:
 
     make model-params     # the model's typical parameters (model/eistrim_params.svh) from the model bench at tt
     make model-sweep      # the model over every code and -40 to 125 C, build/model/sweep.csv
-    make logic            # the decoder's self-checking bench and power-up test in Icarus
+    make logic            # the decoder's bench (around the model, tt parameters from the block benches) and power-up test
     make flow             # the decoder through the kit's stock OpenROAD flow (sky130hd, about a minute)
     make plots            # the datasheet's curves (doc/plot_*.png), from signoff sim runs; needs matplotlib
 
@@ -201,9 +213,11 @@ The model, the decoder and the datasheet's plots:
   `scripts/trim_dec_spice.py` turn it into a SPICE subcircuit of sky130_fd_sc_hd cells; `tb/`: its
   self-checking bench and power-up test; `flow/`: its configuration and constraints for the stock
   OpenROAD flow (`eistrim/flow.py` runs it).
-- `model/`: the real-number model of VREF (`eistrim.sv`), its typical parameters (generated by
-  `make model-params`) and its sweep bench; `eistrim/model.py` is the model bench that fits the
-  parameters from block simulations and compares the model with the transistors.
+- `model/`: the real-number model of VREF (`eistrim.sv`, each block's law), its typical parameters
+  (generated by `make model-params`) and its sweep bench; `eistrim/model/` is the model bench: one
+  file a block (`core.py`, `ea.py`, `divider.py`, `follower.py`, `startup.py`), each with its bench
+  and its fit, the noise put together in `noise.py`, and the comparison with the transistors in
+  `transistors.py` and `__main__.py`.
 - `benches/`: plain ngspice decks; `eistrim/`: the Python command benches (trim search and
   temperature sweep, all 32 codes), the headroom listing, the spread run and their measurements;
   `tests/`: their tests, and `tests/faults/` the planted faults.

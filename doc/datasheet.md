@@ -56,9 +56,9 @@ has been run.
 | Output noise, 10 Hz to 100 kHz | 55.7 / 68.6 uVrms | 68.6 uVrms (tt, RNG 1, of tt and slow) | 150 uVrms max |
 | Load regulation, 0 to 100 uA | 0.393 / 0.395 mV | 0.634 mV (fast, RNG 0) | 1 mV max |
 | Supply current, load excluded | 132.5 / 133.3 uA | tt only | 250 uA max |
-| Start-up, 10 us supply ramp, to 0.1 % | 269.2 / 271.9 us | 297.1 us (slow, RNG 1) | 500 us max |
+| Start-up, 10 us supply ramp, to 0.1 % | 269.2 / 271.9 us | 297.2 us (slow, RNG 1) | 500 us max |
 | Untrimmed VREF at 27 C, mean and 3 sigma | +0.08 +- 1.65 / +0.08 +- 1.66 % | | none (the trim reaches -3.78 / +3.78 %) |
-| Model against the trimmed transistors, worst temperature point | 0.029 / 0.037 mV | 0.039 mV (slow, RNG 1) | 1 mV max |
+| Model against the trimmed transistors, worst 5 C point | 0.037 / 0.046 mV | 0.049 mV (slow, RNG 1) | 1 mV max |
 
 These come from the whole `signoff run` of the README's results (see "Specification rows"), except
 the untrimmed spread, which comes from `make spread` ("Untrimmed spread"). All but the model's row
@@ -178,7 +178,7 @@ bench loaded VREF with an ideal 100 uA sink, which pulled it to -0.56 V at power
 does that, and the bench now uses the resistor, `doc/failures.md`.)
 
 From the start of a 10 us supply ramp, VREF stays within 0.1 % of its final value after 269.2 us
-(RNG 0) and 271.9 us (RNG 1) at tt, and 297.1 us at worst (slow, RNG 1). The filter's time constant
+(RNG 0) and 271.9 us (RNG 1) at tt, and 297.2 us at worst (slow, RNG 1). The filter's time constant
 (about 40 us) sets most of this. The start-up injector lets go once the core conducts, and carries
 20.2 pA at most at the end of the run (fast, RNG 0). Start-up from 1 ms and 10 ms ramps, and with
 3 sigma of error-amplifier offset at slow, was run once outside the sign-off run and met
@@ -199,55 +199,97 @@ half a step of the nominal level.
 
 `model/eistrim.sv` is a real-number SystemVerilog model of the part. Its ports are the part's pins
 (VDD, and the die temperature and the load current, as reals; RNG and TRIM4..TRIM0 as logic; VREF
-as a real), and it reads like the reference's equation:
+as a real). It states each block's law, with the parameters that `model/eistrim_params.svh` (or a
+corner's own file) takes from that block's own bench at one corner:
 
-    VREF = ratio(RNG) [VEB1(T) + P(T) g(c, T)] + Vos_fol(RNG, T)
-           + k_VDD(RNG) (VDD - VDD0) - R_out(RNG) (I_load - I_load0)
+    core      VTOP0 = VEB1(T) + P(T) g(c, T) + kC(T) (VDD - VDD_FIT)      (VTOP where INA = TB)
+              INA - TB = S(T) (VTOP - VTOP0)
+    ea        VOS = VOS_A(T) + kA(T) (VDD - VDD_FIT);  VTOP = VTOP0 + VOS / (S(T) - 1/A)
+    divider   VFILT = K(RNG, T) VTOP
+    follower  VREF = VFILT + VOS_F(T) + kF(T) (VDD - VDD_FIT) + (G - 1) (VFILT - VL)
+                     - R_out(T) (I_load - I_load,FIT)
 
-- VEB1(T) = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) - k_I VT (T - T0): the emitter voltage
-  of Q1, fitted on the core loop from -40 to 125 C (the last term follows the branch current's
-  departure from a power of T, which goes with 1/R1).
-- P(T) = P0 (T/T0) (1 + a1 dT + a2 dT^2 + a3 dT^3): the PTAT term, VTOP - VEB1, at the middle code.
-- g(c, T): the per-code table at 27 C (the steps are graded, so a table and not one slope), with a
-  temperature coefficient of the trimmed share of its own: the trim string is res_high_po alone,
-  while R4 mixes both poly sheets.
-- ratio(RNG), Vos_fol(RNG, T), R_out and k_VDD: the range divider's ratio, the follower's offset
-  (a cubic in temperature) and the load and supply terms at 27 C, from the output path (bias,
-  divider, filter and follower, with 20 pF and the load) driven from a source at VTOP's level.
-- Noise: white up to 100 kHz with the rms of the `.noise` density from 10 Hz to 100 kHz, drawn from
-  a seeded `$dist_normal`, and off when the parameter `NOISE_ON` is 0. The flicker shape is not kept.
-- Start-up: VREF stays at 0 V for the start-up delay after VDD passes 1.65 V; the delay is the
-  settling time of the output path in a transient with VTOP ramped through 10 ohm. Nothing below
-  1.7 V was simulated, so the threshold is a choice.
+with VEB1(T) = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) - k_I VT (T - T0), the emitter
+voltage of Q1 (its last term follows the branch current's departure from a power of T, which goes
+with 1/R1), and P(T) = P0 (T/T0) (1 + a1 dT + a2 dT^2 + a3 dT^3), the PTAT term. g(c, T) is a
+table of the 32 codes at 27 C (the steps are graded), with a temperature law of the trimmed share
+of its own: the trim string is res_high_po alone, while R4 mixes both poly sheets.
+
+The block benches (`eistrim/model/`, one file a block, each bench beside its fit) run at the
+corner's supply and the full load, at 13 temperatures, every 15 C from -42.5 C and 127.5 C: none
+is a point of the 5 C comparison grid and none is 27 C.
+
+- Core (`core.py`): the decoder, the trim switches and the PTAT core under a VTOP source (10 ohm),
+  no amplifier. At each temperature a search on the source finds VTOP0, where the taps that the
+  amplifier compares are equal; VEB1 is node A there and P = VTOP0 - VEB1, at code 16. The table
+  g(c) comes from each code's balance at 27 C, the trimmed share's law from codes 0 and 31 at the
+  13 temperatures, S from 1 mV either side of the balance, and kC from the balance at 1.79 and
+  1.89 V (the supply reaches the core through the decoder and the trim switches).
+- Error amplifier (`ea.py`): its inputs from sources at the core's TB and TB + VOS through
+  noiseless 1 kohm, its output on a VTOP source at the core's balance, loaded by the core, the
+  bias, the start-up and the divider with its filter. VOS is the input difference at which the
+  VTOP source carries no current; 1/A is the output conductance (with the bias fed from VTOP, of
+  either sign) over the transconductance; kA from 1.79 and 1.89 V.
+- Range divider (`divider.py`): a VTOP source, the divider, the filter and the follower with the
+  ADC load as their next stages; K = VSEL / VTOP of each RNG setting.
+- Follower (`follower.py`): its input from a source at 0.8 or 1.0 V through the filter, its bias
+  from a VTOP source, 20 pF and 100 uA: the offset VREF - VFILT (a cubic in T), kF (1.79 and
+  1.89 V), R_out (0 and 100 uA, a quartic in T) and G (1 mV either side of the level).
+- Supply terms: each is the slope at 1.84 V, the middle of the specification's 1.7 to 1.98 V, from
+  50 mV either side; for a law with some curvature that slope is the chord across the range.
+- Noise (`noise.py`): the taps' difference noise with VTOP held (core bench) and the amplifier's
+  input-referred noise (its bench) stand at the amplifier's input and reach VTOP over |S - 1/A|;
+  the output path's transfer from VTOP to VREF and its own noise (divider bench) take them to
+  VREF. The model keeps the rms from 10 Hz to 100 kHz as a white noise up to 100 kHz, from a
+  seeded `$dist_normal`, off when the parameter `NOISE_ON` is 0.
+- Start-up (`startup.py`): the core loop (decoder, switches, core, amplifier, bias, start-up,
+  divider and filter) from the start-up bench's 10 us supply ramp at code 15, no source at VTOP:
+  the time from VDD = 1.65 V until VFILT stays within 0.1 %, plus the follower's lag behind VFILT
+  from its own bench's transient. VREF stays at 0 V for that delay after VDD reaches 1.65 V.
 - The code is read from the one-hot select of the decoder's RTL (`rtl/trim_dec.sv`) inside the
   model; a select that is not one-hot gives 0 V and an error.
 
-The parameters come from block simulations at each corner: the core loop (decoder, trim
-switches, PTAT core, error amplifier, bias, start-up, loaded by the range divider and the filter)
-and the output path, written and run by the model bench (`eistrim/model.py`, bench `model` of
-`signoff/eistrim.toml`). The same bench runs the model in Icarus over all 32 codes from -40 to
-125 C in 5 C steps, runs the whole circuit's 27 C trim search and temperature sweep on transistors
-(the PTAT core and the error amplifier extracted), and compares the two at the code the
-transistors' search picked. The typical parameters are committed as `model/eistrim_params.svh`
-(`make model-params`).
+What the model leaves out: mismatch (its offsets are the amplifiers' systematic ones; the spread
+over samples is the transistor rows' `tc_mismatch` and `ea_offset_sigma`); the noise's spectrum
+(only its rms over the band); every dynamic response but the start-up delay (no PSRR against
+frequency, no load or code step, and VREF steps to its level at the end of the delay); the supply
+below 1.65 V, where VREF is 0 V; and temperatures outside -42.5 to 127.5 C, where its polynomials
+were not fitted. The supply and load terms and S are those of code 16 for every code.
 
-| Corner | RNG | Code picked on transistors | Worst model - transistors | at |
-|---|---|---|---|---|
-| tt | 0 | 16 | -0.029 mV | 110 C |
-| tt | 1 | 16 | -0.037 mV | 110 C |
-| slow | 0 | 14 | +0.034 mV | 125 C |
-| slow | 1 | 14 | +0.039 mV | 125 C |
-| fast | 0 | 16 | -0.027 mV | 110 C |
-| fast | 1 | 16 | -0.034 mV | 110 C |
+The model bench (`python3 -m eistrim.model`, bench `model` of `signoff/eistrim.toml`) makes the
+parameters, runs the model in Icarus over every code from -40 to 125 C in 5 C steps at the fit's
+supply and load, at 1.7 and 1.98 V and with no load, and holds it to the whole circuit on
+transistors (the PTAT core and the error amplifier extracted) at the code the whole circuit's
+27 C search picks; it also runs the `noise` and `startup` benches' own decks at the same corner and
+prints the model's noise and delay as ratios to theirs. The typical parameters are committed as
+`model/eistrim_params.svh` (`make model-params`); the decoder's bench (`logic`) makes its own at
+tt in the same run.
 
-*Row model_agreement (at most 1 mV at every temperature point of each corner), from the whole
-`signoff run signoff/eistrim.toml` of `.ci/run` on a clean clone of commit 45d8d44.*
+| Corner | RNG | Code | Every 5 C point | Every code, -40 and 125 C | 1.7 and 1.98 V | No load | Step 1.7 to 1.98 V | Step 100 uA to 0 | Noise, model / bench | Start-up, model / bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 16 | 0.037 mV | 0.062 mV | 0.036 mV | 0.038 mV | 1.5 of 46 to 61 uV | 1.5 of 346 to 504 uV | 55.80 / 55.69 uVrms (1.002) | 264.6 / 269.2 us (0.983) |
+| tt | 1 | 16 | 0.046 mV | 0.072 mV | 0.044 mV | 0.047 mV | 2.1 of 53 to 71 uV | 1.4 of 348 to 504 uV | 68.70 / 68.56 uVrms (1.002) | 268.1 / 271.9 us (0.986) |
+| slow | 0 | 14 | 0.039 mV | 0.069 mV | 0.039 mV | 0.042 mV | 1.1 of 49 to 58 uV | 3.9 of 362 to 477 uV | 53.64 / 53.28 uVrms (1.007) | 285.2 / 290.2 us (0.983) |
+| slow | 1 | 14 | 0.049 mV | 0.082 mV | 0.049 mV | 0.052 mV | 1.6 of 58 to 69 uV | 3.8 of 366 to 481 uV | 66.13 / 65.67 uVrms (1.007) | 292.6 / 297.2 us (0.985) |
+| fast | 0 | 16 | 0.034 mV | 0.059 mV | 0.034 mV | 0.033 mV | 2.4 of 42 to 75 uV | 2.2 of 329 to 632 uV | 58.88 / 59.64 uVrms (0.987) | 245.6 / 249.1 us (0.986) |
+| fast | 1 | 16 | 0.042 mV | 0.068 mV | 0.042 mV | 0.041 mV | 3.1 of 48 to 88 uV | 2.1 of 330 to 626 uV | 72.20 / 73.16 uVrms (0.987) | 247.0 / 250.4 us (0.986) |
 
-With TRIM4 and TRIM3 swapped at the decoder in the top netlist (the planted fault
-`tests/faults/trim_bits_swapped.patch`), the transistors' search picks code 23 at tt, whose model
-is 20.8 mV away (`signoff sim signoff/eistrim.toml model --corner tt --at rng=0` on a copy with the
-patch applied); in the sign-off run's fault check the model misses by 20.8 to 26.2 mV over the
-three corners and both RNG settings.
+*Worst |model - transistors| of each comparison, the code that the whole circuit's 27 C search
+picked, the steps' errors against the transistors' own change (its range over temperature), and the
+noise and delay as the bench prints them (`noise_ratio`, `delay_ratio`). Rows model_agreement (every
+5 C point), model_codes, model_supply, model_load (each at most 1 mV), model_supply_step and
+model_load_step (each at most 20 uV), from the whole `signoff run signoff/eistrim.toml` of `.ci/run`
+on a clean clone of commit b348b10. The worst point of the agreement, supply and load comparisons is 110 C at every corner,
+where the cubic of P(T) leaves its largest residual; that of the codes is code 31 at 125 C.*
+
+VREF moves some tens of microvolts between 1.7 and 1.98 V and some hundreds between 100 uA and no
+load, so a 1 mV row can't see a supply or a load term of the wrong sign; the two step rows hold the
+model's change to the transistors'. With the model's supply term of the wrong sign (the planted
+fault `tests/faults/model_supply_sign.patch`), the supply step misses by 114.8 to 173.2 uV over the
+three corners and both RNG settings, and the 1 mV rows stay met. With TRIM4 and TRIM3 swapped at
+the decoder in the top netlist (`tests/faults/trim_bits_swapped.patch`), the transistors' search
+picks another code, whose model lies steps away: the agreement misses by 20.8 to 26.1 mV. Both in the
+fault check of the same run.
 
 ## Trim decoder
 
@@ -256,8 +298,9 @@ It is combinational, so its outputs follow the static pins from power-up on.
 
 - Self-checking bench (`tb/trim_dec_tb.sv`, Icarus): every code at both RNG settings, the decoder
   and the model together; each code's select must be one-hot on that code, and the model's VREF
-  must rise with the code in steps of 0.2 to 0.3 % of the middle. 192 checks, 0 failures (row logic_bench, same run
-  as the model's rows).
+  must rise with the code in steps of 0.2 to 0.3 % of the middle. The model's parameters are made
+  by the block benches of the same run at tt (`python3 -m eistrim.logic`), not read from the
+  committed file. 192 checks, 0 failures (row logic_bench, same run as the model's rows).
 - Power-up test (`tb/trim_dec_reset_tb.sv`, Icarus): the pins start unknown and are then set; every
   output bit of the RTL and of the synthesised sky130_fd_sc_hd netlist must then be 0 or 1.
   0 unknown outputs (row logic_reset, same run).
@@ -299,7 +342,7 @@ out well above their estimate.
 ## Specification rows
 
 Every row below is from one whole `signoff run` of each configuration, as `.ci/run` ran it on a
-clean clone of commit 45d8d44 (the README's results table), unless the row says otherwise. The
+clean clone of commit b348b10 (the README's results table), unless the row says otherwise. The
 `eistrim` rows run on transistors with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. Where a row's figure has two parts they are
 RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both RNG settings.
@@ -318,7 +361,7 @@ RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both 
 | ea_offset_sigma | 0.4 mV max | 0.321 | | tt, 30 samples | transistors, `ea_vos` |
 | ea_phase_margin | 45 deg min | 64.7 | 58.0 (fast) | tt, slow, fast | transistors, `ea_stab` |
 | follower_phase_margin | 45 deg min | 64.9 / 71.3 (0 / 100 uA) | 55.8 (fast, 0 uA) | tt, slow, fast | transistors, `fol_stab` |
-| startup_settle | 500 us max | 269.2 / 271.9 | 297.1 (slow, RNG 1) | tt, slow, fast | transistors, `startup` |
+| startup_settle | 500 us max | 269.2 / 271.9 | 297.2 (slow, RNG 1) | tt, slow, fast | transistors, `startup` |
 | startup_level | +-5 % | -0.27 / -0.26 % | -0.74 % (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
 | trim_step_min | 0.2 % min | 0.2439 / 0.2439 | 0.2439 (tt) | tt, slow, fast | transistors, `trim` |
 | trim_step_max | 0.3 % max | 0.2444 / 0.2444 | 0.2459 (fast) | tt, slow, fast | transistors, `trim` |
@@ -326,7 +369,7 @@ RNG 0 / RNG 1 at tt. The worst is over every corner that the row names and both 
 | trim_reach_high | +3.75 % min | +3.786 / +3.785 | +3.784 (slow) | tt, slow, fast | transistors, `trim` |
 | tc_stretch (stretch) | 12 ppm/C max | 19.06 / 18.96, missed | 20.37 (slow), missed | tt, slow, fast | transistors, `tc` |
 | noise_stretch (stretch) | 90 uVrms max | 55.7 / 68.6 | 68.6 (tt, RNG 1) | tt, slow | transistors, `noise` |
-| model_agreement | 1 mV max | 0.029 / 0.037 mV (code 16) | 0.039 mV (slow, RNG 1, code 14) | tt, slow, fast | model in Icarus against transistors, `model` |
+| model_agreement | 1 mV max | 0.037 / 0.046 mV (code 16) | 0.049 mV (slow, RNG 1, code 14) | tt, slow, fast | model in Icarus against transistors, `model` |
 | logic_bench | 0 failures | 0 of 192 checks | | tt | decoder RTL and model, Icarus, `logic` |
 | logic_reset | 0 unknown outputs | 0 | | tt | decoder RTL and gates, Icarus, `logic` |
 | flow_violations | 0 | 0 | | one flow run | decoder, stock OpenROAD flow, `flow` |
@@ -347,6 +390,11 @@ The project adds rows of its own to the `eistrim` configuration, from the same r
 | startup_injector_off | 1 nA max | 20.2 pA (fast, RNG 0) | tt, slow, fast | transistors, `startup` |
 | amplifier_headroom | 50 mV min | 119.9 mV (slow, RNG 0) | tt, slow, fast | transistors, `headroom` |
 | follower_offset_sigma | 1 mV max | 0.600 / 0.598 mV | tt, 30 samples | transistors, `fol_vos` |
+| model_codes | 1 mV max | 0.082 mV worst (slow, RNG 1, code 31 at 125 C), every code at -40 and 125 C | tt, slow, fast | model in Icarus against transistors, `model` |
+| model_supply | 1 mV max | 0.049 mV worst (slow, RNG 1), trimmed code at 1.7 and 1.98 V, every 5 C point | tt, slow, fast | model in Icarus against transistors, `model` |
+| model_load | 1 mV max | 0.052 mV worst (slow, RNG 1), trimmed code with no load, every 5 C point | tt, slow, fast | model in Icarus against transistors, `model` |
+| model_supply_step | 20 uV max | 3.1 uV worst (fast, RNG 1), the change from 1.7 to 1.98 V against the transistors' | tt, slow, fast | model in Icarus against transistors, `model` |
+| model_load_step | 20 uV max | 3.9 uV worst (slow, RNG 0), the change from 100 uA to no load against the transistors' | tt, slow, fast | model in Icarus against transistors, `model` |
 
 No row of the specification is pending. The stretch row tc_stretch is missed (20.4 ppm/C against
 12) and gates nothing.

@@ -318,3 +318,41 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   crossing and corner (the follower's tail). Cost: the lower diode VGS releases the start-up about
   25 mV lower in VTOP, and the tap difference held by the injector fell from 16.5 to 10.6 mV at
   ss, -40 C, 1.7 V, resistors low (limit 5) and from 21.0 to 18.0 mV at slow.
+
+## Model: the error amplifier's bench open-loop at its output
+- Seen: the first error-amplifier bench of the model's block benches drove the amplifier's inputs
+  from sources and left VTOP free, loaded by the core, the bias, the start-up and the divider, and
+  searched the input difference that puts VTOP at the core's balance. At tt the search ended on
+  ngspice's transient fallback at 27 C, and at -42.5 C it reported a gain of 6.8e7 from the last
+  steps of its search (a run of the bench during this work, before commit c86cf24; not kept).
+- Cause: with the bias fed from VTOP, VTOP is a node of high and even positive feedback inside the
+  amplifier and its bias: open at the output, the operating point is ill-conditioned.
+- Fix: VTOP held by a source (through 10 ohm) at the core's balance, and the search made on the
+  current that source carries: the input difference at which the amplifier just carries its load
+  is the offset; the slope of that current against the inputs is its transconductance, and against
+  VTOP its output conductance, of either sign with the bias's feedback. Every operating point then
+  converges by Newton (`eistrim/model/ea.py`, commit c86cf24).
+
+## Model: the supply term short of the part's own
+- Seen: with the supply terms taken from the error amplifier's and the follower's benches alone,
+  each as the slope at the corner's own supply, the model's change of VREF from 1.7 to 1.98 V fell
+  short of the transistors' at every temperature and corner, most at 125 C, and beyond the 20 uV
+  of the row `model_supply_step` at fast (a run of the model bench during this work, before commit
+  c86cf24; not kept).
+- Cause: two. The core's balance itself moves with the supply, which reaches the core alone through
+  the trim switches (the core bench ran at one supply); and a slope taken at 1.98 V (fast) is not
+  the chord to 1.7 V.
+- Fix: the core bench takes its balance at two supplies too, and every block's supply term is the
+  slope at the middle of the specification's range, 1.84 V, from 50 mV either side, which for a law
+  with some curvature is the chord from 1.7 to 1.98 V (commit c86cf24). In the CI run of commit
+  b348b10 the core's term is 14 to 51 uV/V at VTOP over temperature and the three corners (the model
+  bench's log), and the supply step misses by 3.1 uV at most, of the 20 allowed.
+
+## Model: the amplifier's transconductance from a halved end value
+- Seen: the known-answer test of the root search (`tests/test_model.py`) found that the bracket it
+  returns, from which the error amplifier's bench takes its transconductance, could hold an end's
+  value halved: on x^3 + x - 0.5 over [0, 2] it returned 0.00767 where the function is 0.01534.
+- Cause: the Illinois rule halves the weight of an end kept twice running, and the code halved the
+  stored value itself.
+- Fix: the weights apart from the measured values (`eistrim/model/numerics.py`, commit c86cf24);
+  the test passes.
