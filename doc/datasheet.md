@@ -101,7 +101,8 @@ build/plots/trim` (`make plots`), commit b5061b8.*
 ![The model's VREF of every code against temperature](plot_model_sweep.png)
 
 *Figure 2. The real-number model's VREF of every code from -40 to 125 C, 1.8 V, 100 uA, typical
-parameters (`model/eistrim_params.svh`). Run: `make model-sweep` (`make plots`), commit 15250e0.*
+parameters (`model/eistrim_params.svh`, from the block benches). Run: `make model-sweep` (`make
+plot-model-sweep`), commit a988599.*
 
 Untrimmed, the PTAT term is off its ideal share, so the codes away from the middle tilt: the
 codes below the middle fall with temperature and those above rise. A code that brings VREF to its
