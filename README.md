@@ -8,11 +8,11 @@ steps of 0.25 % of VREF, codes 0 and 31 at about -3.8 % and +3.8 %).
 
 The PTAT core and its error amplifier are drawn in Magic and every whole-circuit row runs on their
 extracted netlists; the other blocks are schematics. A real-number SystemVerilog model of VREF
-(`model/eistrim.sv`) states each block's law and takes its parameters from that block's own bench
-at each corner; it is held to the trimmed transistor circuit within 1 mV at every 5 C point, at
-every code, at both ends of the supply and with no load. The trim decoder (`rtl/trim_dec.sv`) has a self-checking
-bench around the model, a power-up test, and a run through the kit's stock OpenROAD flow. The
-datasheet is `doc/datasheet.md`.
+(`model/eistrim.sv`) states each block's law and takes its parameters from that block's own bench at
+each corner; it is held to the trimmed transistor circuit within 1 mV at every 5 C point, at every
+code, at both ends of the supply and with no load. The trim decoder (`rtl/trim_dec.sv`) has a
+self-checking bench around the model, a power-up test, and a run through the kit's stock OpenROAD
+flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -56,10 +56,10 @@ against 40, `doc/failures.md`).
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-b348b10 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted
-from their layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V,
-27 C); "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast
-(ff, 1.98 V, 125 C, low), both RNG settings.
+b348b10 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
+with the PTAT core and the error amplifier extracted from their layouts and every other block as its
+schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss, 1.7
+V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
@@ -117,8 +117,8 @@ bench (`python3 -m eistrim.model`, `eistrim/model/`), whose parameters come from
 of the same run; its noise over 10 Hz to 100 kHz is 0.987 to 1.007 times the `noise` deck's and its
 start-up delay 0.983 to 0.986 times the `startup` deck's, both run in the model bench at the same
 corner (the datasheet's "Model"). The decoder's figures come from Icarus, around the model on
-parameters from the same run's block benches at tt, and from the flow. No row of the specification is
-pending (`signoff/pending` holds only the note on the missed stretch row).
+parameters from the same run's block benches at tt, and from the flow. No row of the specification
+is pending (`signoff/pending` holds only the note on the missed stretch row).
 
 Five planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
@@ -127,9 +127,9 @@ generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the thr
 `signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist
 (caught by the model's agreement, 20.8 to 26.1 mV over the three corners and both RNG settings: the
 transistors' search picks another code, whose model lies steps away), the model's supply term with
-the wrong sign (caught by the model's supply step, 114.8 to 173.2 uV; its 1 mV rows stay met) and the
-decoder selecting the tap one above the code (caught by the decoder's bench, 68 failures); all five
-in the run of commit b348b10.
+the wrong sign (caught by the model's supply step, 114.8 to 173.2 uV; its 1 mV rows stay met) and
+the decoder selecting the tap one above the code (caught by the decoder's bench, 68 failures); all
+five in the run of commit b348b10.
 
 ## Layout
 
