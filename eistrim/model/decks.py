@@ -22,9 +22,9 @@ SUPPLY_MIDDLE = sum(SUPPLY_RANGE) / 2
 SUPPLY_STEP = 0.05
 NOISE_BAND = (10, 100e3)
 NOISE_POINTS_PER_DECADE = 20
-# A VTOP source stands in for the error amplifier's drive; its resistance is of the order of the
-# closed loop's output resistance at VTOP, and the branches' few microamperes drop about 0.1 mV on
-# it, which the benches read at VTOP itself.
+# A VTOP source stands in for the error amplifier's drive, through a small resistance (the closed
+# loop's own output resistance at VTOP was not measured); the branches' few microamperes drop about
+# 0.1 mV on it, so the benches read VTOP at the node itself.
 VTOP_SOURCE_OHMS = 10
 
 

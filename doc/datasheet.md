@@ -239,7 +239,8 @@ is a point of the 5 C comparison grid and none is 27 C.
 - Supply terms: each is the slope at 1.84 V, the middle of the specification's 1.7 to 1.98 V, from
   50 mV either side; for a law with some curvature that slope is the chord across the range.
 - Noise (`noise.py`): the taps' difference noise with VTOP held (core bench) and the amplifier's
-  input-referred noise (its bench) stand at the amplifier's input and reach VTOP over |S - 1/A|;
+  input-referred noise (its bench) stand at the amplifier's input and reach VTOP over |S - 1/A|
+  where the loop gain is high (the loop's crossover is near 100 kHz, the filter's pole some kHz);
   the output path's transfer from VTOP to VREF and its own noise (divider bench) take them to
   VREF. The model keeps the rms from 10 Hz to 100 kHz as a white noise up to 100 kHz, from a
   seeded `$dist_normal`, off when the parameter `NOISE_ON` is 0.
