@@ -138,6 +138,22 @@ def check_level(volts, expected, where):
                          f"(the window is {WINDOW_PCT} %)")
 
 
+def code_level(middle, code):
+    """The level each code is held to: its share of the trim range about the middle value."""
+    return middle * (1 + (code - MIDDLE_CODE) * STEP_PCT / 100)
+
+
+def print_figures(bench, figures):
+    """Print `name = value` once every figure is a finite number; False (and nothing printed) if not."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{bench} bench failed: {name} is not a number", file=sys.stderr)
+            return False
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return True
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -196,7 +212,7 @@ def trim(run, top):
 
     # The end codes sit near 3.9 % from nominal by design, so each code is held to its own level.
     for code, value in enumerate(volts):
-        check_level(value, nominal * (1 + (code - MIDDLE_CODE) * STEP_PCT / 100), f"code {code}, {TRIM_TEMPERATURE} C")
+        check_level(value, code_level(nominal, code), f"code {code}, {TRIM_TEMPERATURE} C")
     steps = trim_steps(volts)
     return [("step_min_pct", steps.step_min_pct), ("step_max_pct", steps.step_max_pct),
             ("low_pct", steps.low_pct), ("high_pct", steps.high_pct)]
@@ -216,14 +232,8 @@ def main(argv=None):
     except (BenchError, SimulationError, SearchError, ValueError) as error:
         print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"{arguments.bench} bench failed: {name} is not a number", file=sys.stderr)
-            return 1
     # figures only once every check has passed
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return 0 if print_figures(arguments.bench, figures) else 1
 
 
 if __name__ == "__main__":

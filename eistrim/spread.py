@@ -19,7 +19,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .bench import LEVELS, MIDDLE_CODE, STEP_PCT, TOP, TRIM_TEMPERATURE, BenchError, Conditions, check_level, set_code, write_deck
+from .bench import LEVELS, TOP, TRIM_TEMPERATURE, BenchError, Conditions, check_level, code_level, set_code, write_deck
 from .ngspice import Session, SimulationError
 from .search import SearchError, search
 from .trimsteps import CODES
@@ -293,11 +293,6 @@ def prepare(run, folder, options, includes, parameters):
         if not (ROOT / "build" / "xschem" / f"{cell}.spice").is_file():
             raise SpreadError(f"no netlist of {cell}: run make all")
     return Conditions(folder / "header.spice", folder / "cells.spice", folder, run.corner, corner.vdd, run.rng, "100u")
-
-
-def code_level(middle, code):
-    """VREF of a code on a part whose middle (codes 15 and 16) reads middle."""
-    return middle * (1 + (code - MIDDLE_CODE) * STEP_PCT / 100)
 
 
 def execute(run, out, options, includes):

@@ -3,7 +3,7 @@ import statistics
 
 import pytest
 
-from eistrim import spread
+from eistrim import bench, spread
 from eistrim.spread import SpreadError
 
 CASES = spread.ROOT / "tests" / "cases"
@@ -128,6 +128,6 @@ def test_a_copy_left_as_the_kits_fails_its_check(tmp_path, monkeypatch):
 
 
 def test_code_levels_follow_the_parts_own_middle():
-    assert spread.code_level(0.77, 15.5) == pytest.approx(0.77)
-    assert spread.code_level(0.77, 31) == pytest.approx(0.77 * (1 + 15.5 * 0.0025))
-    assert spread.code_level(0.77, 0) == pytest.approx(0.77 * (1 - 15.5 * 0.0025))
+    assert bench.code_level(0.77, 15.5) == pytest.approx(0.77)
+    assert bench.code_level(0.77, 31) == pytest.approx(0.77 * (1 + 15.5 * 0.0025))
+    assert bench.code_level(0.77, 0) == pytest.approx(0.77 * (1 - 15.5 * 0.0025))

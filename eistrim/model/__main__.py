@@ -132,9 +132,7 @@ def command_line(argv):
     except (BenchError, SimulationError, SearchError, ModelError, ValueError, OSError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return 0 if bench.print_figures("model", figures) else 1
 
 
 if __name__ == "__main__":

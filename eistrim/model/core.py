@@ -41,8 +41,7 @@ rtop vtop_source vtop {decks.VTOP_SOURCE_OHMS}
 xmux vdd 0 {decks.selects()} {decks.taps()} ina trim_mux
 xptat vtop 0 {decks.taps()} tb a b ptat_core
 * the error amplifier's inputs as the taps' load: the top's wire estimates (its gates draw no current)
-cwina ina 0 30f
-cwtb tb 0 40f
+{decks.wire_loads("ina", "tb")}
 .end
 """
     path = run.folder / "core.spice"
@@ -72,15 +71,14 @@ def balance(session, temperature, guess, with_slope=False):
     point = session.operating_point(temperature, ["vtop", "a", "tb"])
     if not with_slope:
         return Balance(point["vtop"], source, point["a"], point["tb"], math.nan)
-    below, above = difference(source - SLOPE_STEP), difference(source + SLOPE_STEP)
-    session.alter("vtop_drive", source)
     # the source's resistance drops a share of each step: the slope is taken against VTOP itself
-    session.alter("vtop_drive", source + SLOPE_STEP)
-    top_above = session.operating_point(temperature, ["vtop"])["vtop"]
-    session.alter("vtop_drive", source - SLOPE_STEP)
-    top_below = session.operating_point(temperature, ["vtop"])["vtop"]
+    steps = []
+    for step in (-SLOPE_STEP, SLOPE_STEP):
+        session.alter("vtop_drive", source + step)
+        steps.append(session.operating_point(temperature, ["ina", "tb", "vtop"]))
     session.alter("vtop_drive", source)
-    slope = central_difference(below, above, (top_above - top_below) / 2)
+    below, above = (step["ina"] - step["tb"] for step in steps)
+    slope = central_difference(below, above, (steps[1]["vtop"] - steps[0]["vtop"]) / 2)
     return Balance(point["vtop"], source, point["a"], point["tb"], slope)
 
 

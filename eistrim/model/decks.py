@@ -3,6 +3,7 @@ pins' drivers, and the readings of .noise and of a transient."""
 
 import math
 import re
+from pathlib import Path
 
 from .. import bench
 from ..search import BITS
@@ -26,6 +27,18 @@ NOISE_POINTS_PER_DECADE = 20
 # loop's own output resistance at VTOP was not measured); the branches' few microamperes drop about
 # 0.1 mV on it, so the benches read VTOP at the node itself.
 VTOP_SOURCE_OHMS = 10
+
+
+def wire_loads(*nets):
+    """The top's wire estimates (its Cw<NET> lines in spice/eistrim.spice) on the named nets, as the
+    bench's capacitors to ground, so that a block bench loads its nets as the top does."""
+    top = (Path(__file__).resolve().parents[2] / bench.TOP).read_text()
+    found = {name.lower(): value for name, value in
+             re.findall(r"^Cw\w+\s+(\w+)\s+VSS\s+(\S+)\s*$", top, re.IGNORECASE | re.MULTILINE)}
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise ModelError(f"{bench.TOP} has no wire estimate on {', '.join(missing)}")
+    return "\n".join(f"cw{net} {net} 0 {found[net]}" for net in nets)
 
 
 def opening(run, title):
@@ -69,8 +82,8 @@ def taps():
 
 
 def code_level(rng, code):
-    """The level that the trim bench holds each code to: the code's share of the trim range."""
-    return bench.LEVELS[rng] * (1 + (code - bench.MIDDLE_CODE) * bench.STEP_PCT / 100)
+    """The level that the trim bench holds each code to, at one RNG setting."""
+    return bench.code_level(bench.LEVELS[rng], code)
 
 
 def noise_points():

@@ -30,8 +30,7 @@ xbias vdd 0 vtop nb_ea nb_fol bias
 xdiv vtop 0 vdd rng vsel rng_div
 xlpf vsel vfilt 0 lpf
 xfol vdd 0 vfilt vref vref nb_fol follower
-cwvtop vtop 0 100f
-cwnb_fol nb_fol 0 75f
+{decks.wire_loads("vtop", "nb_fol")}
 cload vref 0 20p
 iload vref 0 dc {FIT_LOAD!r}
 

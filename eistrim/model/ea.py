@@ -49,8 +49,7 @@ xstart vdd 0 nb_ea vtop startup
 xdiv vtop 0 vdd rng vsel rng_div
 xlpf vsel vfilt 0 lpf
 * the top's wire estimates on the nets between these blocks
-cwvtop vtop 0 100f
-cwnb_ea nb_ea 0 45f
+{decks.wire_loads("vtop", "nb_ea")}
 
 .nodeset v(vsel)={level!r} v(vfilt)={level!r}
 {bench.amplifier_nodesets(run.vdd, ea="xea", follower=None)}

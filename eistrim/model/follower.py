@@ -49,7 +49,7 @@ rtop vtop_source vtop {decks.VTOP_SOURCE_OHMS}
 xbias vdd 0 vtop nb_ea nb_fol bias
 xlpf vin vfilt 0 lpf
 xfol vdd 0 vfilt vref vref nb_fol follower
-cwnb_fol nb_fol 0 75f
+{decks.wire_loads("nb_fol")}
 cload vref 0 20p
 {load}
 

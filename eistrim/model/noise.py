@@ -19,7 +19,7 @@ from .numerics import ModelError, integrate
 
 
 def vref_rms(core, amplifier, divider, setting):
-    """rms noise at VREF over the noise band, in volts, of one RNG setting."""
+    """(rms noise at VREF, rms noise at VTOP) over the noise band, in volts, of one RNG setting."""
     frequencies = core.frequencies
     if amplifier.frequencies != frequencies or divider.frequencies != frequencies:
         raise ModelError("the block benches' noise runs have different frequencies")

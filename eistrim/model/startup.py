@@ -40,11 +40,7 @@ xstart vdd 0 nb_ea vtop startup
 xdiv vtop 0 vdd rng vsel rng_div
 xlpf vsel vfilt 0 lpf
 * the top's wire estimates; VFILT carries the follower's input gate and its wire (estimate)
-cwvtop vtop 0 100f
-cwina ina 0 30f
-cwtb tb 0 40f
-cwnb_ea nb_ea 0 45f
-cwnb_fol nb_fol 0 75f
+{decks.wire_loads("vtop", "ina", "tb", "nb_ea", "nb_fol")}
 cwvfilt vfilt 0 50f
 .end
 """
