@@ -186,7 +186,9 @@ the 45.2 run-minutes of the `eistrim` configuration's benches in that run, the 6
 circuit four times and every code at -40 and 125 C, and runs the noise and start-up decks), the 66
 `tc` runs 26 %, the 6 start-up transients 12 %, the 33 `startup_hold` runs 6 % and the 60 `fol_vos`
 runs 4 %; its planted faults take 523 s and those of `ptat_core` 24 s. These shares are the spans
-of the run folders' files, summed.
+of the run folders' files, summed. On a clean clone of commit 465c82c (the review's clean-up of the model's
+Python: the top's wire estimates read, not typed again) `.ci/run` ran 14.4 minutes, exit 0, with
+every model figure and fault figure quoted here unchanged.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 
