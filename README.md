@@ -179,14 +179,14 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
 commit b348b10 it ran 15.8 minutes on this machine's 8 cores, alone (6.0 minutes on commit 45d8d44,
-before the model's block benches and comparisons; 62 minutes on commit 7552a51, before the
-nodesets of `doc/failures.md`, "Whole circuit: every operating point through gmin stepping"). Of
-the 45.2 run-minutes of the `eistrim` configuration's benches in that run, the 6 `model` runs take
-37 % (each makes the block benches, runs the model at four supplies and loads, sweeps the whole
-circuit four times and every code at -40 and 125 C, and runs the noise and start-up decks), the 66
-`tc` runs 26 %, the 6 start-up transients 12 %, the 33 `startup_hold` runs 6 % and the 60 `fol_vos`
-runs 4 %; its planted faults take 523 s and those of `ptat_core` 24 s. These shares are the spans
-of the run folders' files, summed. On a clean clone of commit 465c82c (the review's clean-up of the model's
+before the model's block benches and comparisons; 62 minutes on commit 7552a51, before the nodesets
+of `doc/failures.md`, "Whole circuit: every operating point through gmin stepping"). Of the 45.2
+run-minutes of the `eistrim` configuration's benches in that run, the 6 `model` runs take 37 % (each
+makes the block benches, runs the model at four supplies and loads, sweeps the whole circuit four
+times and every code at -40 and 125 C, and runs the noise and start-up decks), the 66 `tc` runs 26
+%, the 6 start-up transients 12 %, the 33 `startup_hold` runs 6 % and the 60 `fol_vos` runs 4 %; its
+planted faults take 523 s and those of `ptat_core` 24 s. These shares are the spans of the run
+folders' files, summed. On a clean clone of commit 465c82c (the review's clean-up of the model's
 Python: the top's wire estimates read, not typed again) `.ci/run` ran 14.4 minutes, exit 0, with
 every model figure and fault figure quoted here unchanged.
 
