@@ -4,7 +4,7 @@ SHELL := /bin/bash
 , := ,
 PYTHON ?= python3
 BUILD := build
-CELLS := ptat_core ea startup bias trim_mux rng_div lpf follower
+CELLS := ptat_core vi ea startup bias trim_mux rng_div lpf follower
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD))/xschem-home
 

@@ -27,7 +27,7 @@ iload vref 0 dc {iload}
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref fb vtop vtop ina ina eistrim_open
 * start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
 * RNG = 1 was seen); the level check below still judges the point it reaches
-.nodeset v(vtop)=1.2 v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng} v(fb)={0.8+0.2*rng}
+.nodeset v(vtop)=1.12 v(xdut.x3)=1.12 v(xdut.xvi.en)={vdd} v(xdut.xvi.g)={vdd-0.9} v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng} v(fb)={0.8+0.2*rng}
 * both amplifiers' N1 (and D1, D2) reach ground only through channels off at an all-zero start, where Newton fails
 .nodeset v(xdut.xea.n1)={vdd-0.75} v(xdut.xea.d1)=0.6 v(xdut.xea.d2)=0.6 v(xdut.xfol.n1)={vdd-0.7}
 vinj fb vref dc 0 ac 1

@@ -24,7 +24,7 @@ iload vref 0 dc 0
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
 * start Newton near the working point: from zero it can end in a false state (VREF 0.24 V at
 * RNG = 1 was seen); the level check below still judges the point it reaches
-.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={0.8+0.2*rng} v(xdut.xcore.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
+.nodeset v(xdut.vtop)=1.12 v(xdut.xcore.x3)=1.12 v(xdut.xcore.xvi.en)={vdd} v(xdut.xcore.xvi.g)={vdd-0.9} v(xdut.xcore.vsel)={0.8+0.2*rng} v(xdut.xcore.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
 * both amplifiers' N1 (and D1, D2) reach ground only through channels off at an all-zero start, where Newton fails
 .nodeset v(xdut.xcore.xea.n1)={vdd-0.75} v(xdut.xcore.xea.d1)=0.6 v(xdut.xcore.xea.d2)=0.6 v(xdut.xcore.xfol.n1)={vdd-0.7}
 

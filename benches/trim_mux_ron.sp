@@ -30,7 +30,7 @@ iload vref 0 dc 100u
 
 * the part as in use (FB on VREF, EAOUT on VTOP, INA on the amplifier's input), INA brought out
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref vref vtop vtop ina ina eistrim_open
-.nodeset v(vtop)=1.2 v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
+.nodeset v(vtop)=1.12 v(xdut.x3)=1.12 v(xdut.xvi.en)={vdd} v(xdut.xvi.g)={vdd-0.9} v(xdut.vsel)={0.8+0.2*rng} v(xdut.vfilt)={0.8+0.2*rng} v(vref)={0.8+0.2*rng}
 * both amplifiers' N1 (and D1, D2) reach ground only through channels off at an all-zero start, where Newton fails
 .nodeset v(xdut.xea.n1)={vdd-0.75} v(xdut.xea.d1)=0.6 v(xdut.xea.d2)=0.6 v(xdut.xfol.n1)={vdd-0.7}
 

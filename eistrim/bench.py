@@ -117,7 +117,7 @@ iload vref 0 dc {run.iload}
 
 xdut vdd 0 rng trim4 trim3 trim2 trim1 trim0 vref eistrim
 * start Newton near the working point; every point is still checked against its level
-.nodeset v(xdut.vtop)=1.2 v(xdut.xcore.vsel)={level!r} v(xdut.xcore.vfilt)={level!r} v(vref)={level!r}
+.nodeset v(xdut.vtop)=1.12 v(xdut.xcore.x3)=1.12 v(xdut.xcore.xvi.en)={run.vdd!r} v(xdut.xcore.xvi.g)={run.vdd - 0.9!r} v(xdut.xcore.vsel)={level!r} v(xdut.xcore.vfilt)={level!r} v(vref)={level!r}
 {amplifier_nodesets(run.vdd)}
 .end
 """

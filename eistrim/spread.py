@@ -26,7 +26,7 @@ from .trimsteps import CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 # the leaf cells in the order of their instances in the top, as signoff's netlist has them
-CELLS = ["trim_mux", "ptat_core", "ea", "bias", "startup", "rng_div", "lpf", "follower"]
+CELLS = ["trim_mux", "ptat_core", "vi", "ea", "bias", "startup", "rng_div", "lpf", "follower"]
 # signoff's own ngspice settings (its .spiceinit); without ng_nomodcheck ngspice stops on a BSIM4
 # parameter check of the start-up's pull-up at the slow corner
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]

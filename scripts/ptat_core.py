@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Type out xschem/ptat_core.sch: the clamped PTAT core with its graded trim string.
+"""Type out xschem/ptat_core.sch: the clamped PTAT core with its graded trim string and the
+curvature lever's Q3, R_NL and R3.
 
-The trim string's units come from the core's equations, so that every code moves VTOP by the same
-0.25 % at 27 C although the trim also moves the branch current. Run: python3 scripts/ptat_core.py
+The trim string's units come from the core's equations, lever included, so that every code moves
+VTOP by the same 0.25 % at 27 C although the trim also moves the branch current and with it the
+lever's current into Q2. Run: python3 scripts/ptat_core.py
 """
 
 import math
@@ -18,7 +20,7 @@ CODES = 32
 # fast corner low, with the sheets together and 3 sigma apart (make spread, doc/spread.md). At 97.3
 # kohm the tt corner trims at code 16, next to the middle of the codes, to -0.025 % of the nominal
 # VREF (signoff sim signoff/eistrim.toml tc --corner tt --samples 0 --at rng=0, commit 4aa8d7f).
-R4_TOTAL = 97.3e3
+R4_TOTAL = 109.2e3
 K_TAP = 0.10
 
 # sheets of the kit at 27 C (high_po body referred to its 30 C tnom)
@@ -26,7 +28,7 @@ HP_WIDTH = 1.41
 R1_LENGTH = 45.5
 # R4's high_po part above the string is MID_UNITS units of R1's own size, so that R1 and R4 are
 # drawn from one unit; what is left of R4 is res_generic_po (f = 0.23, printed on the schematic)
-MID_UNITS = 6
+MID_UNITS = 7
 GENERIC_UNITS = 8
 GENERIC_WIDTH = 1.0
 # The string is res_high_po like R1, so that the trim's range follows R1's sheet. Its units are far
@@ -34,6 +36,17 @@ GENERIC_WIDTH = 1.0
 # string of 31 units hangs across one high_po section RS of 1/STRING_SHARE of the string, so a
 # unit of (STRING_SHARE + 1) steps moves the tap by one step.
 STRING_SHARE = 29
+
+# Curvature lever 2 (Filanovsky and Chan; Malcovati et al., "Curvature-compensated BiCMOS bandgap
+# with 1-V supply voltage"): a unit pnp Q3 (a dummy of the 5x5 array) at a flat current I3 from vi,
+# I3 = MIRROR x VTOP / R3, and R_NL from Q2's emitter C to Q3's emitter E3. It adds
+# beta (VEB2 - VEB3) to VTOP, beta = R4 / (ln 8 (R_NL + VT / I_Q3 + r_E2)), the T ln T shape of the
+# sign that cancels VEB1's. R3 is R3_UNITS units of R1's size (its ratio to R1 sets I2 / I3, a ratio
+# of one sheet); vi copies its current MIRROR times into E3 (xschem/vi.sch).
+R3_UNITS = 26
+MIRROR = 2
+NL_UNITS = 2
+NL_LENGTH = 36.0
 
 
 def high_po(width, length, celsius=27.0):
@@ -60,39 +73,65 @@ def snap(length):
     return round(length / 0.005) * 0.005
 
 
-def branch_current(r1, r4, tap, k):
-    """Current in the Q1 branch with the A-side tap at height tap above A (balanced taps)."""
+SATURATION = 7.19e-18  # a unit pnp's saturation current at 27 C, rough: the steps use differences only
+
+
+def bisect(function, low, high, steps=64):
+    """The zero of a function rising from low to high."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def lever_current(i_b, vtop, r3, r_nl):
+    """I_NL from E3 into C: (VEB3 - VEB2) / R_NL with Q3 at I3 - I_NL and Q2 at I_B + I_NL."""
+    i3 = MIRROR * vtop / r3
+    return bisect(lambda i_nl: i_nl * r_nl - VT * math.log(RATIO * (i3 - i_nl) / (i_b + i_nl)),
+                  -0.99 * i_b, 0.999 * i3)
+
+
+def branch_current(r1, r4, tap, k, r3, r_nl):
+    """Current in the Q1 branch with the A-side tap at height tap above A (balanced taps): I_B =
+    share I_A, and A - B = (share - 1) I_A r4 with A = VEB1 and B = VEB2 + I_B R1."""
     share = (r4 - tap) / ((1 - k) * r4)
-    return VT * math.log(RATIO / share) / (r1 * share + r4 * (share - 1))
+
+    def excess(i_a):
+        veb1 = VT * math.log(i_a / SATURATION)
+        i_b = share * i_a
+        i_nl = lever_current(i_b, veb1 + r4 * i_a, r3, r_nl)
+        veb2 = VT * math.log((i_b + i_nl) / (RATIO * SATURATION))
+        return veb2 + i_b * r1 + (share - 1) * i_a * r4 - veb1
+
+    return bisect(excess, 0.1e-6, 50e-6)
 
 
-def vtop_shift(r1, r4, tap, k):
-    middle = branch_current(r1, r4, k * r4, k)
-    current = branch_current(r1, r4, tap, k)
+def vtop_shift(r1, r4, tap, k, r3, r_nl):
+    middle = branch_current(r1, r4, k * r4, k, r3, r_nl)
+    current = branch_current(r1, r4, tap, k, r3, r_nl)
     return VT * math.log(current / middle) + r4 * (current - middle)
 
 
-def tap_heights(r1, r4, k, vtop_mid):
+def tap_heights(r1, r4, k, vtop_mid, r3, r_nl):
     heights = []
     for code in range(CODES):
         wanted = vtop_mid * STEP * (code - (CODES - 1) / 2)
-        low, high = 0.5 * k * r4, 1.5 * k * r4
-        for _ in range(200):
-            middle = 0.5 * (low + high)
-            if vtop_shift(r1, r4, middle, k) < wanted:
-                low = middle
-            else:
-                high = middle
-        heights.append(0.5 * (low + high))
+        heights.append(bisect(lambda tap: vtop_shift(r1, r4, tap, k, r3, r_nl) - wanted, 0.5 * k * r4, 1.5 * k * r4, 60))
     return heights
 
 
 def design():
     r1 = high_po(HP_WIDTH, R1_LENGTH)
-    current = VT * math.log(RATIO) / r1
-    veb = VT * math.log(current / 7.19e-18) - 0.03  # rough, only for the printed estimate
+    r3 = R3_UNITS * r1
+    r_nl = NL_UNITS * high_po(HP_WIDTH, NL_LENGTH)
+    current = branch_current(r1, R4_TOTAL, K_TAP * R4_TOTAL, K_TAP, r3, r_nl)
+    veb = VT * math.log(current / SATURATION)
     vtop_mid = veb + R4_TOTAL * current
-    heights = tap_heights(r1, R4_TOTAL, K_TAP, vtop_mid)
+    i_nl = lever_current(current, vtop_mid, r3, r_nl)
+    heights = tap_heights(r1, R4_TOTAL, K_TAP, vtop_mid, r3, r_nl)
     steps = [b - a for a, b in zip(heights, heights[1:])]
     string = sum(steps)
     low = heights[0]
@@ -102,7 +141,8 @@ def design():
     units = [(STRING_SHARE + 1) * step for step in steps]
     section = sum(units) / STRING_SHARE
     return dict(r1=r1, current=current, vtop_mid=vtop_mid, steps=steps, units=units, section=section, low=low,
-                generic=generic, mid=mid, string=string, f=generic / R4_TOTAL)
+                generic=generic, mid=mid, string=string, f=generic / R4_TOTAL, r3=r3, r_nl=r_nl,
+                i3=MIRROR * vtop_mid / r3, i_nl=i_nl)
 
 
 def devices(values):
@@ -134,6 +174,17 @@ def devices(values):
                 parts.append((f"RT{side}{unit}", "res_high_po", HP_WIDTH, length, upper, lower))
         parts.append((f"R4{side}L", "res_high_po", HP_WIDTH, hp(values["low"]), f"{node}0", side))
     parts.append(("R1", "res_high_po", HP_WIDTH, R1_LENGTH, "B", "C"))
+    # the lever: R_NL from C to E3, and R3 from X3 (held at VTOP by vi) to VSS, units of R1's width
+    upper = "C"
+    for unit in range(NL_UNITS):
+        lower = "E3" if unit == NL_UNITS - 1 else f"N{unit + 1}"
+        parts.append((f"RNL{unit}", "res_high_po", HP_WIDTH, NL_LENGTH, upper, lower))
+        upper = lower
+    upper = "X3"
+    for unit in range(R3_UNITS):
+        lower = "VSS" if unit == R3_UNITS - 1 else f"X3{unit + 1}"
+        parts.append((f"R3{unit}", "res_high_po", HP_WIDTH, R1_LENGTH, upper, lower))
+        upper = lower
     # dummies at both ends of each drawn row, on VSS
     for row, like in (("G", "R4AG0"), ("H", "R4AH0"), ("S", "RSA")):
         model, width, length = next(part[1:4] for part in parts if part[0] == like)
@@ -141,7 +192,7 @@ def devices(values):
     return parts
 
 
-DUMMY_PNPS = 16
+DUMMY_PNPS = 15
 
 
 NF = ("nf=1 mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
@@ -185,7 +236,7 @@ class Sheet:
 
 def schematic(values):
     sheet = Sheet()
-    ports = ["VTOP", "VSS", *[f"TA{code}" for code in range(CODES)], "TB", "A", "B"]
+    ports = ["VTOP", "VSS", *[f"TA{code}" for code in range(CODES)], "TB", "A", "B", "E3", "X3"]
     for index, net in enumerate(ports):
         sheet.port(index, net)
     sheet.text(-400, -1000, "Generated by scripts/ptat_core.py from the core's equations; edit the script, not this file.", 0.3)
@@ -193,16 +244,21 @@ def schematic(values):
                f"VT ln 8 / R1 = {values['current'] * 1e6:.2f} uA at 27 C and VTOP = VEB1 + (R4/R1) VT ln 8.", 0.3)
 
     # branches: A over Q1, B over R1 over Q2, one column a branch (and one for B's parallel halves)
-    rows = {"A": -700, "B": -700}
+    rows = {"A": -700, "B": -700, "L": -700}
     for name, model, width, length, top, bottom in devices(values):
-        side = "B" if name == "R1" or "B" in name[1:4] or name.startswith("RD") and name[-1] == "1" else "A"
-        x = 0 if side == "A" else 600
+        if name.startswith(("RNL", "R3")):
+            side = "L"
+        else:
+            side = "B" if name == "R1" or "B" in name[1:4] or name.startswith("RD") and name[-1] == "1" else "A"
+        x = {"A": 0, "B": 600, "L": 1400}[side]
         if name.endswith("2") and name.startswith("RTB"):
             x += 150
         else:
             rows[side] += 70
         sheet.resistor(x, rows[side], name, model, width, length, top, bottom)
     sheet.pnp(0, 2300, "Q1", "A")
+    sheet.pnp(2000, 2300, "Q3", "E3")
+    sheet.text(2220, 2260, "Q3: one unit, a dummy of the array's ring; fed with I3 by vi at E3")
     for index, letter in enumerate("ABCDEFGH"):
         sheet.pnp(600 + 150 * index, 2400, f"Q2{letter}", "C")
     for index in range(DUMMY_PNPS):
@@ -229,6 +285,12 @@ def schematic(values):
                "parallel units each, so every string piece is a full unit.")
     sheet.text(220, -470, f"tap height k = {K_TAP}: the error amplifier's common mode stays at 0.55 to 0.95 V over corners")
     sheet.text(820, 2170, f"R1 {values['r1'] / 1e3:.2f} kohm sets {values['current'] * 1e6:.2f} uA a branch")
+    sheet.text(1620, -740, f"lever: R_NL {values['r_nl'] / 1e3:.1f} kohm ({NL_UNITS} units, w {HP_WIDTH}, l {NL_LENGTH}) from Q2's "
+               f"emitter C to Q3's E3; about {values['i_nl'] * 1e6:.1f} uA into Q2 at 27 C")
+    sheet.text(1620, -710, f"R3 {values['r3'] / 1e3:.0f} kohm: {R3_UNITS} units of R1's size, held at VTOP by vi (X3), "
+               f"which copies its current {MIRROR} times into E3: I3 {values['i3'] * 1e6:.1f} uA at 27 C")
+    sheet.text(1620, -680, "beta = R4 / (ln 8 (R_NL + VT / I_Q3 + r_E2)); I2 / I3 is a ratio of res_high_po values, "
+               "so neither sheet moves the lever's law")
     sheet.text(220, 2260, "Q1 one unit, Q2 eight repeated units (each its own mismatch draw); 3x3 common centroid, Q1 in the centre")
     sheet.text(220, -630, "No wire estimates: the core is drawn (layout/ptat_core.tcl) and simulated extracted.", 0.15)
     return "\n".join(sheet.lines) + "\n"
@@ -253,6 +315,8 @@ def main():
     print(f"low {values['low']:.0f}, mid {values['mid']:.0f}, generic {values['generic']:.0f} ohm (f {values['f']:.3f}), "
           f"section {values['section']:.0f} ohm")
     print(f"string units: {units}")
+    print(f"lever: R3 {values['r3']:.0f} ohm, I3 {values['i3'] * 1e6:.2f} uA, R_NL {values['r_nl']:.0f} ohm, "
+          f"I_NL {values['i_nl'] * 1e6:.2f} uA, branch {values['current'] * 1e6:.3f} uA, VTOP {values['vtop_mid']:.4f} V")
     return 0
 
 

@@ -29,8 +29,11 @@ xmux VDD VSS
 * two matched branches under VTOP: R4A (trim string) over Q1, R4B (sense tap TB) over R1 over Q2
 xptat VTOP VSS
 + TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15
-+ TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 TB A B
++ TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 TB A B E3 X3
 + ptat_core
+* curvature lever: I3 = 2 VTOP / R3 (R3 in the core, held at VTOP on X3) into Q3's emitter E3, once
+* the core conducts (Q1's emitter A below VH, a tap of the range divider)
+xvi VDD VSS VTOP NB_EA X3 E3 A VH vi
 * error amplifier: equal taps force equal branch currents; its output device sources VTOP
 xea EAINP TB EAOUT VDD VSS NB_EA ea
 * bias from VTOP for the error amplifier's tail and the follower
@@ -38,7 +41,7 @@ xbias VDD VSS VTOP NB_EA NB_FOL bias
 * start-up: injects into VTOP until the bias copy shows the core conducting
 xstart VDD VSS NB_EA VTOP startup
 * range divider: the 0.8 V or the 1.0 V tap of VTOP
-xdiv VTOP VSS VDD RNG VSEL rng_div
+xdiv VTOP VSS VDD RNG VSEL VH rng_div
 * low-pass filter against the error amplifier's noise and VTOP ripple
 xlpf VSEL VFILT VSS lpf
 * unity-gain buffer into the ADC reference load
@@ -53,6 +56,12 @@ CwINA INA VSS 30f
 CwTB TB VSS 40f
 * NB_EA: about 300 um from the bias to the error amplifier's tail and the start-up's copy
 CwNB_EA NB_EA VSS 45f
+* E3 and X3: about 150 um each from vi to the core's lever units
+CwE3 E3 VSS 25f
+CwX3 X3 VSS 25f
+* A: about 150 um from the core to vi's comparator; VH: about 300 um from the range divider to it
+CwA A VSS 25f
+CwVH VH VSS 45f
 * NB_FOL: about 500 um from the bias across the macro to the follower's tail and sink
 CwNB_FOL NB_FOL VSS 75f
 .ends eistrim_open

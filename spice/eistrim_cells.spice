@@ -1,5 +1,6 @@
 * Eistrim: the netlists of the leaf cells and the decoder, for benches (make all writes them).
 .include "../build/xschem/ptat_core.spice"
+.include "../build/xschem/vi.spice"
 .include "../build/xschem/ea.spice"
 .include "../build/xschem/startup.spice"
 .include "../build/xschem/bias.spice"

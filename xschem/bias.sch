@@ -12,11 +12,11 @@ C {devices/iopin.sym} -140 -340 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -140 -320 0 0 {name=p3 lab=VTOP}
 C {devices/iopin.sym} -140 -300 0 0 {name=p4 lab=NB_EA}
 C {devices/iopin.sym} -140 -280 0 0 {name=p5 lab=NB_FOL}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RB W=0.35 L=336 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RB W=0.35 L=273 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l1 lab=VTOP}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 lab=NB_EA}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
-T {~335 kohm: (VTOP 1.215 V - VGS 0.653 V) / 1.68 uA at tt; L 336 (not 300) holds the unit current with the 4/4 diode} 30 -220 0 0 0.2 0.2 {}
+T {~273 kohm: (VTOP 1.115 V - VGS 0.656 V) / 1.68 uA at tt, the unit current of the 4/4 diode at the V_t of the core with its curvature lever} 30 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l4 lab=NB_EA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=NB_EA}
