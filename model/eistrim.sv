@@ -2,8 +2,9 @@
 // code, with its start-up delay and its noise. Each block has its law below, with the parameters
 // that eistrim_params.svh takes from that block's own bench at one corner (eistrim/model/).
 //
-//   core      VTOP0 = VEB1(T) + P(T) g(code, T) + PSR_C(T) (VDD - VDD_FIT)
-//             (VTOP where the two taps are equal), and around it INA - TB = S(T) (VTOP - VTOP0)
+//   core      VTOP0 = VEB1(T) + P(T) g(code, T) + BETA (VEB2 - VEB3)(T) + PSR_C(T) (VDD - VDD_FIT)
+//             (VTOP where the two taps are equal), and around it INA - TB = S(T) (VTOP - VTOP0);
+//             the curvature lever: VEB2 - VEB3 = VT (DX ln(T/T0) + LN), DX = x2 - x3, LN = ln(I2 / 8 I3)
 //   ea        VOS = VOS(T) + PSR(T) (VDD - VDD_FIT);  the loop settles at INA - TB = VOS + (VTOP - VTOP0) / A
 //             so VTOP = VTOP0 + VOS / (S(T) - 1/A), 1/A = EA_INV_GAIN
 //   divider   VFILT = K(RNG, T) VTOP
@@ -65,7 +66,15 @@ module eistrim #(
   function automatic real ptat(input real kelvin);
     real delta;
     delta = kelvin - T0_K;
-    ptat = P0 * kelvin / T0_K * (1.0 + delta * (P_TC1 + delta * (P_TC2 + delta * P_TC3)));
+    ptat = P0 * kelvin / T0_K * (1.0 + delta * (P_TC1 + delta * P_TC2));
+  endfunction
+
+  // The curvature lever: Q3 at the flat current I3 from vi and R_NL from Q2's emitter to Q3's add
+  // BETA (VEB2 - VEB3) to VTOP, BETA = R4 / (ln 8 (R_NL + VT / I_Q3 + r_E2)); VEB2 - VEB3 carries
+  // VT (x2 - x3) ln(T/T0), the T ln T shape of the sign that takes back VEB1's, and the constant
+  // VT ln(I2 / (8 I3)).
+  function automatic real lever(input real kelvin);
+    lever = LEVER_BETA * BOLTZMANN_OVER_Q * kelvin * (LEVER_DX * $ln(kelvin / T0_K) + LEVER_LN);
   endfunction
 
   // The trim moves the tap along a string of res_high_po alone, so the trimmed share of the PTAT
@@ -82,7 +91,7 @@ module eistrim #(
   function automatic real vtop0(input int index, input real celsius, input real supply);
     real delta;
     delta = celsius - TRIM_TEMP_C;
-    vtop0 = veb1(celsius + KELVIN) + ptat(celsius + KELVIN) * trimmed_gain(index, celsius)
+    vtop0 = veb1(celsius + KELVIN) + ptat(celsius + KELVIN) * trimmed_gain(index, celsius) + lever(celsius + KELVIN)
             + (CORE_PSR_C0 + delta * (CORE_PSR_C1 + delta * (CORE_PSR_C2 + delta * CORE_PSR_C3))) * supply;
   endfunction
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from eistrim.model import core, divider, ea, follower, noise
-from eistrim.model.core import Balance, CoreBench, fit_ptat, fit_veb, ptat_model, veb_model
+from eistrim.model.core import Balance, CoreBench, fit_lever, fit_ptat, fit_veb, lever_model, ptat_model, veb_model
 from eistrim.model.decks import FIT_TEMPERATURES
 from eistrim.model.ea import AmplifierBench, Offset
 from eistrim.model.icarus import read_model_sweep, run_model, write_parameters
@@ -161,16 +161,26 @@ def test_ptat_fit_recovers_a_known_term():
     assert ptat_model(2 * T0_K, [0.5, 0, 0, 0], T0_K) == pytest.approx(1.0)
 
 
+def test_lever_fit_recovers_a_known_law():
+    known = (1.02, -2.9)
+    volts = [lever_model(t + KELVIN, *known, T0_K) for t in TEMPERATURES]
+    assert fit_lever(TEMPERATURES, volts) == pytest.approx(known, rel=1e-6)
+    # Q3 at 8 uA against Q2's eight units at 6.5 uA: VEB2 - VEB3 = VT ln(6.5 / 64), about -59 mV at 27 C
+    assert lever_model(T0_K, 1.0, math.log(6.5 / 64), T0_K) == pytest.approx(-0.05916, abs=1e-5)
+
+
 def test_core_fit_recovers_the_laws_of_a_known_core():
-    diode, ptat = (0.7223, 1.1165, 3.92, 1.8e-3), [0.4954, 1.27e-4, -1.1e-7, 3e-10]
+    diode, ptat = (0.7223, 1.1165, 3.92, 1.8e-3), [0.4954, 1.27e-4, -1.1e-7]
+    beta, lever = 2.4, (1.02, -2.9)
     trim_tc, slope, psr = (-5.8e-5, -2.7e-8), [0.21, -2e-4, 1e-6], [20e-6, 1e-7, 2e-9, -1e-11]
 
     def balanced(celsius, code, with_slope=False):
         kelvin, delta = celsius + KELVIN, celsius - 27
         gain = GAINS[code] + (GAINS[code] - 1) * (trim_tc[0] * delta + trim_tc[1] * delta ** 2)
         veb = veb_model(kelvin, *diode, T0_K)
-        vtop = veb + ptat_model(kelvin, ptat, T0_K) * gain
-        return Balance(vtop, vtop + 1e-4, veb, 0.77, series(slope, celsius) if with_slope else math.nan)
+        difference = lever_model(kelvin, *lever, T0_K)
+        vtop = veb + ptat_model(kelvin, ptat, T0_K) * gain + beta * difference
+        return Balance(vtop, vtop + 1e-4, veb, 0.77, series(slope, celsius) if with_slope else math.nan, difference)
 
     bench = CoreBench(list(FIT_TEMPERATURES), [balanced(t, core.REFERENCE_CODE, True) for t in FIT_TEMPERATURES],
                       [series(psr, t) for t in FIT_TEMPERATURES],
@@ -180,7 +190,7 @@ def test_core_fit_recovers_the_laws_of_a_known_core():
     parameters, gains = core.fit(bench, ignore)
     assert parameters == pytest.approx(dict(
         T0_K=T0_K, VEB0=diode[0], VG0=diode[1], ETA=diode[2], VEB_CURRENT_TC=diode[3], P0=ptat[0], P_TC1=ptat[1],
-        P_TC2=ptat[2], P_TC3=ptat[3], TRIM_TEMP_C=27.0, TRIM_TC1=trim_tc[0], TRIM_TC2=trim_tc[1],
+        P_TC2=ptat[2], LEVER_BETA=beta, LEVER_DX=lever[0], LEVER_LN=lever[1], TRIM_TEMP_C=27.0, TRIM_TC1=trim_tc[0], TRIM_TC2=trim_tc[1],
         TAP_SLOPE_C0=slope[0], TAP_SLOPE_C1=slope[1], TAP_SLOPE_C2=slope[2], CORE_PSR_C0=psr[0], CORE_PSR_C1=psr[1],
         CORE_PSR_C2=psr[2], CORE_PSR_C3=psr[3]), rel=1e-6)
     assert gains == pytest.approx(GAINS, rel=1e-9)
@@ -273,10 +283,10 @@ def test_a_sweep_short_of_codes_fails():
 
 # ---- the model in Icarus ----
 # Round parameters; T0 and the trim temperature at 25 C, a point of the sweep, so that every
-# temperature term vanishes there.
+# temperature term vanishes there; the lever's LN is 0 there, so that its term vanishes too.
 PARAMETERS = dict(
     T0_K=25 + KELVIN, VEB0=0.72, VG0=1.1165, ETA=3.92, VEB_CURRENT_TC=1.8e-3, P0=0.5, P_TC1=1.27e-4, P_TC2=-1.1e-7,
-    P_TC3=3e-10, TRIM_TEMP_C=25.0, TRIM_TC1=-5.8e-5, TRIM_TC2=-2.7e-8,
+    LEVER_BETA=2.5, LEVER_DX=1.0, LEVER_LN=0.0, TRIM_TEMP_C=25.0, TRIM_TC1=-5.8e-5, TRIM_TC2=-2.7e-8,
     TAP_SLOPE_C0=0.21, TAP_SLOPE_C1=-2e-4, TAP_SLOPE_C2=1e-6,
     CORE_PSR_C0=40e-6, CORE_PSR_C1=1e-7, CORE_PSR_C2=-2e-9, CORE_PSR_C3=1e-11,
     EA_VOS_C0=100e-6, EA_VOS_C1=-1.2e-6, EA_VOS_C2=8e-9, EA_VOS_C3=-3e-11, EA_PSR_C0=200e-6, EA_PSR_C1=1e-6,
@@ -302,7 +312,8 @@ def laws(p, code, celsius, rng, vdd, iload):
 
     gain = GAINS[code] + (GAINS[code] - 1) * (p["TRIM_TC1"] * delta + p["TRIM_TC2"] * delta ** 2)
     vtop0 = (veb_model(kelvin, p["VEB0"], p["VG0"], p["ETA"], p["VEB_CURRENT_TC"], p["T0_K"])
-             + ptat_model(kelvin, [p["P0"], p["P_TC1"], p["P_TC2"], p["P_TC3"]], p["T0_K"]) * gain
+             + ptat_model(kelvin, [p["P0"], p["P_TC1"], p["P_TC2"]], p["T0_K"]) * gain
+             + p["LEVER_BETA"] * lever_model(kelvin, p["LEVER_DX"], p["LEVER_LN"], p["T0_K"])
              + terms("CORE_PSR_C", 4) * supply)
     vos = terms("EA_VOS_C", 4) + terms("EA_PSR_C", 4) * supply
     vtop = vtop0 + vos / (terms("TAP_SLOPE_C", 3) - p["EA_INV_GAIN"])
@@ -318,7 +329,7 @@ def parameters_folder(tmp_path):
     return tmp_path
 
 
-# At 25 C, code 20, 1.75 V and 50 uA, by hand: g(20) = 1 + 0.0055 * 4 * 1.008 = 1.022176, and the
+# At 25 C, code 20, 1.75 V and 50 uA, calculated from the laws: g(20) = 1 + 0.0055 * 4 * 1.008 = 1.022176, and the
 # supply is 50 mV low, so VTOP0 = 0.72 + 0.5 * 1.022176 - 40 uV/V * 50 mV = 1.231086 V.
 # VOS = 100 - 200 * 0.05 = 90 uV, over S - 1/A = 0.21 - 0.01 = 0.2 it lifts VTOP by 450 uV to 1.231536 V.
 #   RNG 0: VFILT = 0.65 * 1.231536 = 0.8004984; VREF = VFILT + 200 uV offset - 1e-3 * 50 mV supply
@@ -326,7 +337,7 @@ def parameters_folder(tmp_path):
 #   RNG 1: VFILT = 0.8125 * 1.231536 = 1.000623; VREF = VFILT + 300 uV - 1.2e-3 * 50 mV
 #          - 0.002 * 0.623 mV + 5 ohm * 50 uA = 1.001111754 V
 # A lower supply lowers VREF with these positive supply terms, a lighter load raises it.
-BY_HAND = {0: 0.8008479016, 1: 1.001111754}
+CALCULATED = {0: 0.8008479016, 1: 1.001111754}
 
 
 @pytest.mark.parametrize("rng", [0, 1])
@@ -335,7 +346,7 @@ def test_the_model_in_icarus_gives_the_vref_of_its_laws(parameters_folder, rng):
     run_model(parameters_folder, output, 1.75, 50e-6, rng, parameters_folder / "icarus.log")
     table = read_model_sweep(output)
     temperatures = list(range(-40, 126, 5))
-    assert table[20][temperatures.index(25)] == pytest.approx(BY_HAND[rng], abs=2e-9)
+    assert table[20][temperatures.index(25)] == pytest.approx(CALCULATED[rng], abs=2e-9)
     for code in (0, 7, 16, 31):
         for temperature, volts in zip(temperatures, table[code]):
             assert volts == pytest.approx(laws(PARAMETERS, code, temperature, rng, 1.75, 50e-6), abs=2e-9)
@@ -344,9 +355,9 @@ def test_the_model_in_icarus_gives_the_vref_of_its_laws(parameters_folder, rng):
     assert all(table[code + 1][13] > table[code][13] for code in range(31))
 
 
-def test_the_laws_give_the_hand_worked_vref():
-    assert laws(PARAMETERS, 20, 25, 0, 1.75, 50e-6) == pytest.approx(BY_HAND[0], abs=1e-12)
-    assert laws(PARAMETERS, 20, 25, 1, 1.75, 50e-6) == pytest.approx(BY_HAND[1], abs=1e-12)
+def test_the_laws_give_the_calculated_vref():
+    assert laws(PARAMETERS, 20, 25, 0, 1.75, 50e-6) == pytest.approx(CALCULATED[0], abs=1e-12)
+    assert laws(PARAMETERS, 20, 25, 1, 1.75, 50e-6) == pytest.approx(CALCULATED[1], abs=1e-12)
 
 
 def test_a_select_that_is_not_one_hot_gives_0_v_and_an_error(parameters_folder):

@@ -27,6 +27,10 @@ NOISE_POINTS_PER_DECADE = 20
 # loop's own output resistance at VTOP was not measured); the branches' few microamperes drop about
 # 0.1 mV on it, so the benches read VTOP at the node itself.
 VTOP_SOURCE_OHMS = 10
+# where each search for the core's balance starts: about V_t, the VTOP of zero slope
+VTOP_GUESS = 1.12
+# the curvature lever's current source, as the top wires it (spice/eistrim.spice)
+LEVER_SOURCE = "xvi vdd 0 vtop nb_ea x3 e3 a vh vi"
 
 
 def wire_loads(*nets):
@@ -71,6 +75,20 @@ def select(session, code, vdd):
 
 def rng_pin(vdd, rng):
     return f"vrng rng_drive 0 dc {vdd * rng!r}\nrrng rng_drive rng 1k"
+
+
+def lever_blocks():
+    """vi with what feeds it and what it loads: the bias (NB_EA) and the range divider (VH) with its filter."""
+    return f"""{LEVER_SOURCE}
+xbias vdd 0 vtop nb_ea nb_fol bias
+xdiv vtop 0 vdd rng vsel vh rng_div
+xlpf vsel vfilt 0 lpf"""
+
+
+def lever_nodesets(vdd):
+    """vi's output gate reaches ground only through its amplifier, off at Newton's all-zero start (as the
+    amplifiers' N1): vi starts near its working point, as the whole-circuit decks do."""
+    return f"v(x3)={VTOP_GUESS!r} v(xvi.en)={vdd!r} v(xvi.g)={vdd - 0.9!r}"
 
 
 def selects():

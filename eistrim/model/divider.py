@@ -27,10 +27,10 @@ rtop vtop_source vtop {decks.VTOP_SOURCE_OHMS}
 
 * the bias takes its current from VTOP and feeds the follower
 xbias vdd 0 vtop nb_ea nb_fol bias
-xdiv vtop 0 vdd rng vsel rng_div
+xdiv vtop 0 vdd rng vsel vh rng_div
 xlpf vsel vfilt 0 lpf
 xfol vdd 0 vfilt vref vref nb_fol follower
-{decks.wire_loads("vtop", "nb_fol")}
+{decks.wire_loads("vtop", "nb_fol", "vh")}
 cload vref 0 20p
 iload vref 0 dc {FIT_LOAD!r}
 

@@ -38,20 +38,21 @@ vdiff inp_source inn_source dc 0 ac 1
 rinp inp_source inp 1k noisy=0
 rinn inn_source inn 1k noisy=0
 * output on VTOP held at the core's balance; the current in this source is what the amplifier leaves over
-vtop_drive vtop_source 0 dc 1.2
+vtop_drive vtop_source 0 dc {decks.VTOP_GUESS!r}
 rtop vtop_source vtop {decks.VTOP_SOURCE_OHMS} noisy=0
 
 xea inp inn vtop vdd 0 nb_ea ea
 * its load: the core's two branches, the bias, the start-up and the range divider with its filter
-xptat vtop 0 {decks.taps()} tb a b ptat_core
+xptat vtop 0 {decks.taps()} tb a b e3 x3 ptat_core
+{decks.LEVER_SOURCE}
 xbias vdd 0 vtop nb_ea nb_fol bias
 xstart vdd 0 nb_ea vtop startup
-xdiv vtop 0 vdd rng vsel rng_div
+xdiv vtop 0 vdd rng vsel vh rng_div
 xlpf vsel vfilt 0 lpf
 * the top's wire estimates on the nets between these blocks
-{decks.wire_loads("vtop", "nb_ea")}
+{decks.wire_loads("vtop", "nb_ea", "e3", "x3", "a", "vh")}
 
-.nodeset v(vsel)={level!r} v(vfilt)={level!r}
+.nodeset v(vsel)={level!r} v(vfilt)={level!r} {decks.lever_nodesets(run.vdd)}
 {bench.amplifier_nodesets(run.vdd, ea="xea", follower=None)}
 .end
 """

@@ -33,14 +33,15 @@ rrng rng_drive rng 1k
 {decks.select_pins(CODE, RAMP, run.vdd)}
 
 xmux vdd 0 {decks.selects()} {decks.taps()} ina trim_mux
-xptat vtop 0 {decks.taps()} tb a b ptat_core
+xptat vtop 0 {decks.taps()} tb a b e3 x3 ptat_core
+{decks.LEVER_SOURCE}
 xea ina tb vtop vdd 0 nb_ea ea
 xbias vdd 0 vtop nb_ea nb_fol bias
 xstart vdd 0 nb_ea vtop startup
-xdiv vtop 0 vdd rng vsel rng_div
+xdiv vtop 0 vdd rng vsel vh rng_div
 xlpf vsel vfilt 0 lpf
 * the top's wire estimates; VFILT carries the follower's input gate and its wire (estimate)
-{decks.wire_loads("vtop", "ina", "tb", "nb_ea", "nb_fol")}
+{decks.wire_loads("vtop", "ina", "tb", "nb_ea", "nb_fol", "e3", "x3", "a", "vh")}
 cwvfilt vfilt 0 50f
 .end
 """
