@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=N2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
-T {pair, 2.5 uA each, weak inversion (gm/ID ~ 25): gm ~ 75 uS sets the crossover with CC; 320 um2 each for offset sigma under 0.5 mV; L = 8 for the first stage's gain (load step under 0.5 mV); lvt so the tail keeps 0.3 V at 0.8 V in} 450 -50 0 0 0.2 0.2 {}
+T {pair, 2.5 uA each, weak inversion (gm/ID ~ 25): gm ~ 62 uS sets the crossover with CC (2.54 uA a side in the headroom bench's op at tt, commit 1137369); 320 um2 each for offset sigma under 0.5 mV; L = 8 for the first stage's gain (load step under 0.5 mV); lvt so the tail keeps 0.3 V at 0.8 V in} 450 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=NB}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l28 lab=VSS}
-T {tail: three copies of the bias unit (W/L 2/4), 5.0 uA (1.68 uA each in the headroom bench's op at tt)} 450 160 0 0 0.2 0.2 {}
+T {tail: three copies of the follower's bias unit (W/L 2/4, NB_FOL), 5.1 uA (1.70 uA each in the headroom bench's op at tt, commit 1137369)} 450 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M6 L=1 W=50 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=N1}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l33 lab=OUT}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=NB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l36 lab=VSS}
-T {class-A sink, 50 bias units (100 uA): sets M6's current at no load; a full load only doubles it, so VSG(M6) moves less (62 uA gave 1.33 mV of load step at fast); VDS 0.8 V or more at OUT} 850 -20 0 0 0.2 0.2 {}
+T {class-A sink, 50 bias units' width, 104 uA in the headroom bench's op at tt (commit 1137369): W 100 and the bias unit fall in different model bins, so it carries about 62 units' current; sets M6's current at no load; a full load only doubles it, so VSG(M6) moves less (62 uA gave 1.33 mV of load step at fast); VDS 0.8 V or more at OUT} 850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=CC model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l37 lab=N1}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l38 lab=NZ}
