@@ -18,7 +18,7 @@ from pathlib import Path
 
 import xschem_parts
 
-V_T = 1.1155   # VTOP of zero slope at tt, from the tc bench (see above)
+V_T = 1.1145   # VTOP of zero slope at tt, from the tc bench (see above)
 STRING_TARGET = 413e3  # ohms, the string's total, for its current and noise
 
 

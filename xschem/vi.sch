@@ -61,19 +61,19 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l26 lab=EN}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l28 lab=VDD}
 T {off: G at VDD while EN is low, so no current reaches Q2} 650 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=MP1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=MP1 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l29 lab=X3}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l30 lab=G}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l32 lab=VDD}
-T {R3's current, ~4 uA, from the 0.6 V left above X3 at 1.7 V} 950 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MP2A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {R3's current, ~4 uA, from the 0.6 V left above X3 at 1.7 V (VDSAT 0.25 V); L 8, not 4: MP1 and MP2 sit at VSD 0.6 and 1.0 V, so their output conductance sets how the copy moves with the supply (0.64 %/V at L 4, a third of that at L 8)} 950 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MP2A L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l33 lab=E3}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=G}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDD}
 T {copy into E3, first of two units: I3 ~8 uA} 1250 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2B L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l37 lab=E3}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l38 lab=G}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l39 lab=VDD}
