@@ -86,8 +86,8 @@ module eistrim #(
                    + (trim_gain(index) - 1.0) * (TRIM_TC1 * delta + TRIM_TC2 * delta * delta);
   endfunction
 
-  // The balance moves with the supply, which reaches the core through the trim switches (some tens
-  // of uV/V).
+  // The balance moves with the supply, which reaches the core through the trim switches and through
+  // vi's copy of its current (some hundreds of uV/V; the chord from 1.7 to 1.98 V).
   function automatic real vtop0(input int index, input real celsius, input real supply);
     real delta;
     delta = celsius - TRIM_TEMP_C;

@@ -12,7 +12,8 @@ emitter-base voltages (nodes C and E3, read at each balance), whose law is
 with LEVER_DX = x2 - x3 (the two currents' temperature exponents) and LEVER_LN = ln(I2 / (8 I3)) at
 T0. The taps' difference around the balance is INA - TB = S(T) (VTOP - VTOP0). The balance moves
 with the supply, which reaches the core through the trim switches (their supply and their selects'
-level), by PSR(T) (VDD - VDD_FIT): some tens of uV/V at VTOP.
+level) and through vi's copy of its current, by PSR(T) (VDD - VDD_FIT), PSR the chord from 1.7 to
+1.98 V: some hundreds of uV/V at VTOP.
 """
 
 import math
@@ -21,7 +22,7 @@ from dataclasses import dataclass
 from .. import bench
 from ..ngspice import Session
 from . import decks
-from .decks import CODES, FIT_TEMPERATURES, SUPPLY_MIDDLE, SUPPLY_STEP
+from .decks import CODES, FIT_TEMPERATURES, SUPPLY_RANGE
 from .numerics import (BOLTZMANN_OVER_Q, KELVIN, ModelError, central_difference, find_zero, fit_polynomial,
                        least_squares, worst_residual)
 
@@ -114,12 +115,15 @@ def measure(run):
         for temperature in FIT_TEMPERATURES:
             reference.append(balance(session, temperature, guess, with_slope=True))
             guess = reference[-1].source
+            # The core's supply term is the chord over the whole supply range, not a slope at its
+            # middle: vi's copy of R3's current into E3 moves faster with the supply near 1.7 V, where
+            # MP1 has the least voltage across it, than a slope at 1.84 V shows.
             steps = []
-            for vdd in (SUPPLY_MIDDLE - SUPPLY_STEP, SUPPLY_MIDDLE + SUPPLY_STEP):
+            for vdd in SUPPLY_RANGE:
                 supply_at(session, vdd, REFERENCE_CODE)
                 steps.append(balance(session, temperature, guess).vtop)
             supply_at(session, run.vdd, REFERENCE_CODE)
-            supply.append(central_difference(*steps, SUPPLY_STEP))
+            supply.append(central_difference(*steps, (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]) / 2))
 
         trimmed = balance(session, bench.TRIM_TEMPERATURE, guess)
         codes = []

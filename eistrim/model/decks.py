@@ -15,9 +15,10 @@ CODES = 2 ** BITS
 FIT_TEMPERATURES = [-42.5 + 15 * index for index in range(12)] + [127.5]
 # the model's parameters are taken at the corner's supply and the full ADC load
 FIT_LOAD = 100e-6
-# The supply terms are slopes taken at the middle of the specification's supply range, 1.84 V, from
-# 50 mV either side: for a law with some curvature that slope is the chord from 1.7 to 1.98 V, which
-# the model then follows from the fit's supply to either end.
+# The amplifiers' supply terms are slopes taken at the middle of the specification's supply range,
+# 1.84 V, from 50 mV either side: for a law with a curvature of second order that slope is the chord
+# from 1.7 to 1.98 V, which the model then follows from the fit's supply to either end. The core's law
+# bends more than that (vi's copy, core.py), so its term is the chord itself.
 SUPPLY_RANGE = (1.7, 1.98)
 SUPPLY_MIDDLE = sum(SUPPLY_RANGE) / 2
 SUPPLY_STEP = 0.05

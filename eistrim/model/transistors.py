@@ -71,11 +71,13 @@ def measure(run, pairs):
         set_supply(session, run.vdd, run.rng, found.code)
         session.command(f"alter iload dc = {FIT_LOAD!r}")
 
-        codes = {}
-        for code in range(CODES):
-            set_code(session, code, run.vdd)
-            codes[code] = []
-            for temperature in CODE_TEMPERATURES:
+        # one temperature at a time, the codes in order, so that each operating point starts from its
+        # neighbour's (a jump from 125 C at one code to -40 C at the next ended, at slow, in ngspice's
+        # transient fallback)
+        codes = {code: [] for code in range(CODES)}
+        for temperature in CODE_TEMPERATURES:
+            for code in range(CODES):
+                set_code(session, code, run.vdd)
                 volts = session.operating_point(temperature, ["vref"])["vref"]
                 check_level(volts, code_level(run.rng, code), f"code {code}, {temperature:g} C")
                 codes[code].append(volts)
