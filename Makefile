@@ -119,6 +119,11 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ptat_core.gds doc/ptat_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ea.gds doc/ea_layout.png
 
+# ---- the core's branch nets with their metal resistance (Magic's extresist on the drawn core) ----
+.PHONY: core-rx
+core-rx: layout
+	$(PYTHON) scripts/ptat_core_rx.py
+
 # ---- datasheet plots ----
 # signoff's runs behind the datasheet's curves, one after the other with 2 runs at once, then the
 # plots (matplotlib) into doc/plot_*.png. Each run folder keeps its command and commit in run.txt
