@@ -319,17 +319,29 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        (estimate, about 3 ppm/C); the res_generic_po contacts carry no head resistance in the kit
        model.
      - minor
-     - No fix yet; with the core redrawn in step 5: matched, direct returns from the array, and
-       one extraction of those nets with resistance, recorded.
-     - A recorded run with resistance, with the redrawn core.
+     - The core redrawn with the curvature lever (commit 3977e55): the array sits under R1's
+       neighbours and A and C drop straight from R4AL and R1 into it, a pitch either side of its
+       axis, in 1.3 um metal3 with 3 x 3 cuts; a net that changes channel (B, TB, TA31, SB31, GA,
+       GB) is strapped beside its units, not at the right edge; TA0, SB0, A, B, C and TB are
+       1.3 um wide. The res_generic_po heads stay as the kit models them.
+     - ``make core-rx`` (``scripts/ptat_core_rx.py``, Magic's ``extresist``) on commit 3977e55,
+       metal and vias only: A 4.30 ohm (R4AL to Q1), C 3.17 ohm (R1 to Q2's eight emitters),
+       TB 2.57 ohm between the twin's halves, B 5.48 ohm; the B branch's metal below the taps
+       exceeds the A branch's by 4.35 ohm, 0.040 % of R1 (about 0.5 ppm/C, estimate), as B must
+       cross row H once. With the kit's contacts charged too: A 38.47, C 16.83, TB 13.13 ohm
+       (``doc/datasheet.md``). Not in the ``tc`` row, which runs on the capacitance-only
+       extraction.
    * - R4-10
      - The pnp array reaches VSS through local interconnect at one corner contact: the bases tied
        to the collector ring in li, about 10 uA into one contact, tenths of a mV between bases
        (estimate, mostly PTAT).
      - minor
-     - No fix yet; with the core redrawn in step 5: a metal1 VSS grid with a contact on every
-       ring, symmetric about Q1.
-     - LVS of ``ptat_core``; ``tc``.
+     - A metal1 grid over the collector rings, round the array and between all its cells
+       (symmetric about Q1), with a contact on each side of every ring, joined to VSS at the
+       array's two top corners (commit 3977e55).
+     - LVS of ``ptat_core``; ``tc``. Now: ``signoff run signoff/ptat_core.toml`` on commit
+       3977e55, SIGNOFF PASS, LVS matched, ``tc`` 5.89 to 8.07 ppm/C (tt, slow, fast, both RNG;
+       the lever's circuit of commit e3f6672). The grid's own resistance was not extracted.
    * - R4-11
      - The start-up's release margin is thinnest at a corner never run: sf, -40 C, 1.98 V,
        resistors high: the pull-up 0.78 uA against a final bias of 1.53 uA (51 %; 33 % at tt);

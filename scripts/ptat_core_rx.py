@@ -18,9 +18,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ptat_core import high_po  # noqa: E402  (the kit's res_high_po law, as the generator uses it)
+
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic"
-R1_OHMS = 10757  # R1 at 27 C, scripts/ptat_core.py
 
 EXTRACT = """gds read {gds}
 load ptat_core
@@ -189,7 +191,11 @@ def main():
     excess = (ohms["RSB's end to R4BL's end"] + ohms["R4BL's end to R1's end"]
               + ohms["R1's end to Q2's eight emitters, joined"]
               - ohms["RSA's end to R4AL's end"] - ohms["R4AL's end to Q1's emitter"])
-    print(f"\nmetal below the taps, B branch less A branch: {excess:.2f} ohm, {excess / R1_OHMS * 100:.3f} % of R1")
+    _, width, length = re.search(r"set size\(R1\) \{(\S+) (\S+) (\S+)\}",
+                                  (ROOT / "xschem" / "ptat_core_sizes.tcl").read_text()).groups()
+    r1 = high_po(float(width), float(length))
+    print(f"\nmetal below the taps, B branch less A branch: {excess:.2f} ohm, {excess / r1 * 100:.3f} % of R1 "
+          f"({r1:.0f} ohm at 27 C)")
     return 0
 
 

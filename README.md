@@ -136,18 +136,26 @@ five in the run of commit b348b10.
 The PTAT core and the error amplifier are drawn by short Magic scripts over the kit's device
 generators (`layout/ptat_core.tcl`, `layout/ea.tcl`), built by `make all` into `build/layout/`. Both
 are DRC clean in signoff's KLayout deck and Magic's rules, match their schematics in LVS, and are
-extracted with capacitance for every whole-circuit bench. Areas are signoff's `CELL.area_um2` from
-the run of `.ci/run` named under Results.
+extracted with capacitance for every whole-circuit bench. Areas are signoff's `CELL.area_um2`: the
+core's from `signoff run signoff/ptat_core.toml` on commit 3977e55 (the core redrawn with the
+curvature lever), the amplifier's from the run of `.ci/run` named under Results.
 
 | cell | area | matching |
 |---|---|---|
-| ptat_core | 49,696 um2 | 5 x 5 pnp array (Q1 in the centre, Q2 around it, a ring of 16 dummies); R4A/R4B generic and high_po units interleaved, R1 in the middle of the high_po row, the trim string beside its B-side twin, dummies at both ends of every row |
+| ptat_core | 53,425 um2 | 5 x 5 pnp array (Q1 in the centre, Q2 around it, Q3 the ring's top middle on the axis, 15 dummies) under a metal1 VSS grid with a contact on every collector ring; one high_po row mirror-symmetric about R1: R_NL's two units beside R1, R4's high_po units in ABBA order (R4AL and R4BL next to R_NL), R3's 26 units in two halves outside them; the trim string beside its B-side twin, their sections over R1; R4A/R4B generic units interleaved; dummies at both ends of every row |
 | ea | 24,516 um2 | pair and mirror as cross-coupled quads with dummy fingers, tails side by side, the MIM column beside the amplifier |
 
 The core's unit sizes come from its schematic's generator (`xschem/ptat_core_sizes.tcl`, written by
-`scripts/ptat_core.py`), so the drawing and the schematic cannot drift apart. The pictures are
-made by `make layout-png` (`scripts/layout_png.py`, KLayout's layout view on the GDS that Magic
-writes).
+`scripts/ptat_core.py`), so the drawing and the schematic cannot drift apart. The array sits under
+R1's neighbours, so A and C drop straight from R4AL and R1 into it, and a net that changes channel
+is strapped beside its units. On commit 3977e55 `signoff run signoff/ptat_core.toml` ended SIGNOFF
+PASS: DRC zero, LVS matched, `tc` 5.89 to 8.07 ppm/C over tt, slow and fast at both RNG (the core
+extracted, every other block as its schematic), and both of the core's planted faults caught. The
+wiring's resistance is not in any simulation (the extraction is of capacitance); `make core-rx`
+(`scripts/ptat_core_rx.py`, Magic's `extresist`) gives it for the branch nets, 2.6 to 5.9 ohm of
+metal and vias each on that commit (`doc/datasheet.md`, "PTAT core: drawing and wiring"). The
+pictures are made by `make layout-png` (`scripts/layout_png.py`, KLayout's layout view on the GDS
+that Magic writes).
 
 ![PTAT core](doc/ptat_core_layout.png)
 
@@ -195,6 +203,7 @@ Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2
     make crossings        # every block's shortest bench at nine corner crossings, doc/crossings.md
     make startup-ramps    # start-up from 1 ms and 10 ms ramps and with 3 sigma of offset, doc/crossings.md
     make spread           # both poly sheets drawn apart with the mismatch samples, doc/spread.md
+    make core-rx          # the drawn PTAT core's branch nets with their metal resistance, doc/datasheet.md
 
 The model, the decoder and the datasheet's plots:
 

@@ -316,26 +316,89 @@ It is combinational, so its outputs follow the static pins from power-up on.
 
 | Cell | Area | Source |
 |---|---|---|
-| ptat_core (drawn) | 49,696 um2 | `CELL.area_um2` printed by signoff in the whole run of the README's results |
+| ptat_core (drawn) | 53,425 um2 | `CELL.area_um2` printed by `signoff run signoff/ptat_core.toml` on commit 3977e55, the core with the curvature lever |
 | ea (drawn) | 24,516 um2 | the same |
 | follower | about 10,000 um2 | estimate |
 | lpf | about 17,000 um2 | estimate |
 | rng_div | about 3,000 um2 | estimate |
 | startup, bias, trim_mux | about 1,200 um2 together | estimate |
 | trim_dec | about 200 um2 of standard cells | Yosys cell area, before placement |
-| Whole reference | about 106,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
+| Whole reference | about 110,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
 
 The estimates are not layout. Each is the sum of the device areas in the block's schematic netlist
 (MOS gate width by length plus source and drain strips, resistor bodies, MIM plates), times 3, the
 ratio of the drawn error amplifier to its own device area (24,516 against 8,342 um2). The drawn
-PTAT core came out at 14 times its device area, because of its pnp ring of dummies, its many short
+PTAT core came out far above that ratio, because of its pnp ring of dummies, its many short
 resistor units and their dummies, so blocks of short resistor units (rng_div, 207 units) may come
 out well above their estimate.
 
 ![PTAT core layout](ptat_core_layout.png)
 
-*Figure 7. The PTAT core as drawn (`make layout-png`, from the GDS that Magic writes from
-`layout/ptat_core.tcl`).*
+*Figure 7. The PTAT core as drawn (`make layout-png` on commit 3977e55, from the GDS that Magic
+writes from `layout/ptat_core.tcl`). From the bottom: the pnp array, row H (R4's high_po units,
+R1, R_NL and R3), the trim string and its twin, R4's generic poly.*
+
+### PTAT core: drawing and wiring
+
+The drawing of commit 3977e55 (`layout/ptat_core.tcl`, sizes from `xschem/ptat_core_sizes.tcl`):
+
+- Row H, the high_po units of R1's size (w 1.41 um), mirror-symmetric about R1, so that R1, R_NL,
+  R3 and R4 share one centroid: a dummy, 13 units of R3, R4's 16 units in ABBA order (R4AL and
+  R4BL nearest the middle), RNL0, R1, RNL1, the mirror image, a dummy. Counting R4's slots from
+  the middle, A holds slots 1, 4, 5 and 8 on the left and 2, 3, 6 and 7 on the right, B the rest,
+  so both branches' centroids fall on R1.
+- The 5 x 5 pnp array under RNL0: Q1 in the centre, Q2's eight units round it, Q3 the ring's top
+  middle on the axis, 15 dummies. A drops from R4AL and C from R1, a pitch either side of the
+  axis, straight down in 1.3 um metal3 with 3 x 3 cuts; E3 leaves Q3 half a pitch off the axis.
+- VSS: a metal1 grid over the collector rings, round the array and between all its cells, so
+  symmetric about Q1, with a contact on each side of every ring; the bases are tied to the rings in
+  li cell by cell, as before.
+- The trim string and its twin above row H, A and B units side by side, their sections RSA and RSB
+  astride R1; R4's generic units above that, A and B interleaved. A net that changes channel is
+  strapped in metal3 beside its units (B across row H, TB across the string), VSS alone at the
+  right edge. The branch nets below the taps (TA0, SB0, A, B, C) and TB are 1.3 um wide with 3 x 3
+  cuts.
+
+`signoff run signoff/ptat_core.toml` on commit 3977e55 (the core extracted with capacitance, every
+other block as its schematic of commit e3f6672) ended SIGNOFF PASS: DRC zero, LVS matched (159
+devices, 39 ports), and `tc`:
+
+| Corner | RNG 0 | RNG 1 | Code | VREF after the 27 C search |
+|---|---|---|---|---|
+| tt | 5.89 ppm/C | 5.96 ppm/C | 16 | +0.120 / +0.124 % |
+| slow | 6.35 ppm/C | 6.27 ppm/C | 14 | -0.034 / -0.028 % |
+| fast | 7.97 ppm/C | 8.07 ppm/C | 16 | +0.060 / +0.062 % |
+
+Its planted faults were both caught: an R4 unit wired to the other branch by LVS, and the generic
+share moved from R4 to R1 by `tc`, 68.97 to 84.03 ppm/C.
+
+No simulation holds the core's metal resistance: signoff extracts capacitance only. `make core-rx`
+(`python3 scripts/ptat_core_rx.py`) flattens the GDS and runs Magic's `extract do resistance`,
+`ext2sim`, `extresist all` and `ext2spice extresist on` twice, once with the kit's technology file
+and once with a copy in which li, the diffusion and poly contacts and mcon have no resistance; each
+figure is the resistance between device terminals in the extracted network. The first column also
+charges the resistors' poly contacts (about 10.5 ohm an end in Magic's figure) and the emitters'
+contacts, which the kit's models already hold (res_high_po's head term, the pnp's re); the second
+is the wiring alone. On commit 3977e55:
+
+| Net | Path | Magic, kit's technology | Metal and vias only |
+|---|---|---|---|
+| A | R4AL's end to Q1's emitter | 38.47 ohm | 4.30 ohm |
+| C | R1's end to Q2's eight emitters, joined | 16.83 ohm | 3.17 ohm |
+| C | R1's end to the farthest of Q2's emitters | 39.17 ohm | 5.01 ohm |
+| B | R4BL's end to R1's end | 26.58 ohm | 5.48 ohm |
+| TA0 | RSA's end to R4AL's end | 27.04 ohm | 5.94 ohm |
+| SB0 | RSB's end to R4BL's end | 27.04 ohm | 5.94 ohm |
+| TB | the twin's upper halves to its lower halves | 13.13 ohm | 2.57 ohm |
+| TB | the port to the upper / lower halves | 7.41 / 5.87 ohm | 2.14 / 0.55 ohm |
+
+Below the taps the B branch's metal adds to R1 and the A branch's takes from it: (SB0 + B + C) -
+(TA0 + A) is 4.35 ohm, 0.040 % of R1, most of it B's crossing of row H (R4AL, R4BL and R1 all run
+from top to bottom, so one of the two branches must cross the row once). With metal's temperature
+coefficient taken as 3.4e-3/K above res_high_po's, that tilts VTOP by about -0.5 uV/C, 0.5 ppm/C
+(an estimate, not simulated). TB's metal carries only the twin string's share of the branch
+current, about a thirtieth. The drawing before the lever ran A and TB out to straps at the right
+edge, about 154 and 175 ohm of metal2 by estimate (design review R4-9).
 
 ![Error amplifier layout](ea_layout.png)
 

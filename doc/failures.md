@@ -356,3 +356,34 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   stored value itself.
 - Fix: the weights apart from the measured values (`eistrim/model/numerics.py`, commit c86cf24);
   the test passes.
+
+## Drawn core: the planted circuit fault no longer applied
+- Seen: `git apply --check tests/faults/generic_in_r1.patch` on commit e3f6672: "patch failed:
+  scripts/ptat_core.py:133".
+- Cause: the curvature lever's commit added R_NL and R3 after R1 in the generator, so the patch's
+  context no longer matched; its part in the drawing would not have applied to the redrawn
+  `layout/ptat_core.tcl` either.
+- Fix: both faults of the core remade on the new files, each planting the same fault (commit
+  3977e55); `signoff run signoff/ptat_core.toml` catches them, by LVS and by `tc` at 68.97 to
+  84.03 ppm/C.
+
+## Drawn core: B's crossing left 11 ohm in the B branch
+- Seen: the first redraw with the lever (not committed), `python3 scripts/ptat_core_rx.py`: B,
+  from R4BL's end to R1's end, 10.8 ohm of metal and vias.
+- Cause: R4AL, R4BL and R1 all run from top to bottom, so that A and C leave downward into the
+  array; B must then cross row H once. Its track in channel Q lay low (tracks in name order), so
+  R4BL's stub crossed the channel in metal1, and the crossing had 1 um metal with 2 x 2 cuts.
+- Fix: a channel's tracks ordered by the side their stubs come from, the wide and strapped nets
+  outermost; TA0, SB0, A, B, C and TB 1.3 um wide with 3 x 3 cuts: B 5.48 ohm (commit 3977e55).
+  The B branch keeps 4.35 ohm more metal below the taps than the A branch, 0.040 % of R1.
+
+## Resistance extraction: the pnp's Emitter label joined Q1's emitter to port A
+- Seen: the first figures of `scripts/ptat_core_rx.py` gave A 2.0 ohm of metal and vias from R4AL
+  to Q1, half a count of its stub, cuts and drop (about 4 ohm), and C 1.3 ohm; once the inner
+  nets were labelled, `extresist` gave no network for C or SB0 at all.
+- Cause: ext2spice writes a subcell's label inside a net (the pnp cell's Emitter) under the net's
+  own name, so the SPICE netlist joined Q1's emitter metal to port A's node and Q2's emitters to
+  C's label, shorting the drop; and `extresist` follows only nets that hold a port.
+- Fix: the script reads the resistors from Magic's `.res.ext`, where those nodes keep their own
+  names, and makes C and SB0 ports in its flattened copy before extracting: A 4.30 ohm, C 3.17
+  ohm (commit 3977e55).
