@@ -14,7 +14,7 @@ all: netlists decoder
 # every configuration in signoff/ (the locked limits are included by them, not run on their own)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
-TYPICAL := tc trim psrr psrr_load noise loadreg iq ea_vos fol_vos ea_stab fol_stab headroom startup startup_hold trim_mux_ron
+TYPICAL := tc trim psrr psrr_load noise loadreg iq ea_vos fol_vos ea_stab fol_stab vi_stab vi_law headroom startup startup_hold trim_mux_ron
 
 # signoff sim prints nothing until its last run ends, so a watcher prints the runs started each minute
 # $(1): the command, $(2): its --out folder
@@ -60,7 +60,7 @@ $(BUILD)/trim_dec/trim_dec.spice: $(BUILD)/trim_dec/trim_dec.v scripts/trim_dec_
 # target fails at the end if any did. The tables are build/crossings/*/spec/table.md.
 CROSSING_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs,sf_cold_high_rc_high,fs_hot_low_rc_low
-CROSSING_BENCHES := tc trim psrr psrr_load noise loadreg ea_stab fol_stab headroom startup_hold trim_mux_ron
+CROSSING_BENCHES := tc trim psrr psrr_load noise loadreg ea_stab fol_stab vi_stab vi_law headroom startup_hold trim_mux_ron
 CROSSINGS_CONFIG := crossings/crossings.toml
 # 3 x 0.289 mV, ea_offset_sigma of the present amplifier's schematic (ea_vos, 30 samples at tt;
 # 0.335 mV extracted), and 3 x 0.337 mV of the first amplifier's
@@ -130,7 +130,8 @@ PLOT_CORNERS_trim := tt
 PLOT_CORNERS_psrr := tt
 PLOT_CORNERS_noise := tt,slow
 PLOT_CORNERS_startup := tt
-PLOT_BENCHES := tc trim psrr noise startup
+PLOT_CORNERS_vi_stab := tt,slow,fast
+PLOT_BENCHES := tc trim psrr noise startup vi_stab
 PLOT_INPUTS := signoff/eistrim.toml signoff/eistrim.limits.toml $(wildcard spice/*.spice benches/*.sp eistrim/*.py eistrim/model/*.py) \
   $(NETLISTS) $(BUILD)/trim_dec/trim_dec.spice $(BUILD)/layout/ptat_core.gds $(BUILD)/layout/ea.gds
 COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with uncommitted changes')
@@ -143,6 +144,7 @@ $(PLOTS)/trim/run.txt: | $(PLOTS)/tc/run.txt
 $(PLOTS)/psrr/run.txt: | $(PLOTS)/trim/run.txt
 $(PLOTS)/noise/run.txt: | $(PLOTS)/psrr/run.txt
 $(PLOTS)/startup/run.txt: | $(PLOTS)/noise/run.txt
+$(PLOTS)/vi_stab/run.txt: | $(PLOTS)/startup/run.txt
 
 $(PLOTS)/%/run.txt: $(PLOT_INPUTS)
 	rm -rf $(PLOTS)/$*; mkdir -p $(PLOTS)

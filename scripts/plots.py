@@ -13,7 +13,8 @@ LEVELS = {0: 0.8, 1: 1.0}
 CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 CORNER_ORDER = {"tt": 0, "slow": 1, "fast": 2}
 RNG_STYLES = {0: "-", 1: "--"}
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_rng_(?P<rng>[01])$")
+# a bench with RNG runs in CORNER_rng_N, one without (vi_stab) in CORNER
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_rng_(?P<rng>[01]))?$")
 
 
 class PlotError(RuntimeError):
@@ -34,16 +35,17 @@ def run_record(folder):
 
 
 def runs(folder, bench):
-    """Every run of one bench as ((corner, rng), run folder), RNG 0 first, then tt, slow and fast."""
+    """Every run of one bench as ((corner, rng), run folder), RNG 0 first, then tt, slow and fast;
+    rng is None for a bench without RNG."""
     top = Path(folder) / "spec" / bench
     found = {}
     for path in sorted(top.glob("*")):
         match = RUN_FOLDER.match(path.name)
         if path.is_dir() and match:
-            found[match["corner"], int(match["rng"])] = path
+            found[match["corner"], None if match["rng"] is None else int(match["rng"])] = path
     if not found:
         raise PlotError(f"no runs of {bench} under {top}")
-    return sorted(found.items(), key=lambda item: (item[0][1], CORNER_ORDER.get(item[0][0], 9), item[0][0]))
+    return sorted(found.items(), key=lambda item: (item[0][1] or 0, CORNER_ORDER.get(item[0][0], 9), item[0][0]))
 
 
 def read_csv(path, columns):
@@ -261,8 +263,30 @@ def plot_model_sweep(path, png):
     save(plot, png, [run_record(path.parent)])
 
 
+def plot_vi_stab(folder, png):
+    """vi's own loop gain by Tian's method, magnitude and phase, from the vi_stab deck's AC sweeps."""
+    plot, (gain, phase) = pyplot().subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    gain.set_title("vi's loop gain (S3 -> MN1 -> G -> MP1 -> X3), VTOP held at 1.1155 V", fontsize=11)
+    for (corner, _), run in runs(folder, "vi_stab"):
+        frequency, (t_db, t_deg) = read_wrdata(run / "vi_loop.txt", 2)
+        pm_deg, ugf_khz = printed(run, "pm_deg"), printed(run, "ugf_khz")
+        colour = CORNER_COLOURS.get(corner)
+        gain.semilogx(frequency, t_db, color=colour, label=f"{corner}: {pm_deg:.1f} deg at {ugf_khz:.0f} kHz")
+        phase.semilogx(frequency, t_deg, color=colour)
+    gain.axhline(0, color="grey", linewidth=0.8)
+    phase.axhline(-120, color="grey", linestyle=":", linewidth=0.8, label="-120 deg (60 deg of margin)")
+    gain.set_ylabel("|T| (dB)")
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (gain, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    gain.legend(fontsize=8)
+    phase.legend(fontsize=8)
+    save(plot, png, [run_record(folder)])
+
+
 PLOTS = {"tc": plot_tc, "trim": plot_trim, "psrr": plot_psrr, "noise": plot_noise, "startup": plot_startup,
-         "model-sweep": plot_model_sweep}
+         "vi_stab": plot_vi_stab, "model-sweep": plot_model_sweep}
 
 
 def main(argv=None):

@@ -32,8 +32,10 @@ xptat VTOP VSS
 + TA16 TA17 TA18 TA19 TA20 TA21 TA22 TA23 TA24 TA25 TA26 TA27 TA28 TA29 TA30 TA31 TB A B E3 X3
 + ptat_core
 * curvature lever: I3 = 2 VTOP / R3 (R3 in the core, held at VTOP on X3) into Q3's emitter E3, once
-* the core conducts (Q1's emitter A below VH, a tap of the range divider)
-xvi VDD VSS VTOP NB_EA X3 E3 A VH vi
+* the core conducts (Q1's emitter A below VH, a tap of the range divider). vi's sense pin S3 (its
+* amplifier's gate) is a wire of its own from R3's top, beside the force wire X3 that carries R3's
+* current: a Kelvin sense, one node with X3 here (benches/vi_stab.sp cuts vi's loop between them)
+xvi VDD VSS VTOP NB_EA X3 X3 E3 A VH vi
 * error amplifier: equal taps force equal branch currents; its output device sources VTOP
 xea EAINP TB EAOUT VDD VSS NB_EA ea
 * bias from VTOP for the error amplifier's tail and the follower
@@ -59,6 +61,8 @@ CwNB_EA NB_EA VSS 45f
 * E3 and X3: about 150 um each from vi to the core's lever units
 CwE3 E3 VSS 25f
 CwX3 X3 VSS 25f
+* S3: vi's sense wire, about 150 um from R3's top back to vi beside X3; on X3's node here
+CwS3 X3 VSS 25f
 * A: about 150 um from the core to vi's comparator; VH: about 300 um from the range divider to it
 CwA A VSS 25f
 CwVH VH VSS 45f

@@ -51,6 +51,12 @@ def test_runs_in_corner_order_and_none_fails(tmp_path):
         plots.runs(tmp_path, "noise")
 
 
+def test_runs_of_a_bench_without_rng(tmp_path):
+    for name in ("fast", "tt", "slow"):
+        (tmp_path / "spec" / "vi_stab" / name).mkdir(parents=True)
+    assert [key for key, _ in plots.runs(tmp_path, "vi_stab")] == [("tt", None), ("slow", None), ("fast", None)]
+
+
 def test_printed_figure_and_missing_one(tmp_path):
     (tmp_path / "run.log").write_text("run: 10 us supply ramp\nsettle_us = 2.69e+02\nsettle_us = 2.61e+02\n")
     assert plots.printed(tmp_path, "settle_us", 0) == 269.0

@@ -53,6 +53,15 @@ first stage's output follows VDD and the supply stays off VTOP. A plain Miller c
 nulling resistor was built and measured once and missed `psrr` at every corner (35.6 / 33.9 dB at tt
 against 40, `doc/failures.md`).
 
+The curvature lever's flat current comes from vi (`xschem/vi.sch`): a one-stage amplifier holds
+X3, the top of R3 in the core, at VTOP through MP1, sensing it on a wire of its own (S3, tied to X3
+at the core), and two copies of MP1 feed I3 = 2 VTOP / R3 into Q3's emitter. MP1 and its copies
+stand on four res_high_po units of R1's size each, so that the copy follows resistors and not
+thresholds: over 30 mismatch samples the temperature exponent of I3 spreads by 0.0065, where the
+first cut's bare mirror spread it by 0.025 (`doc/failures.md`). vi's own loop and I3's law have
+benches of their own (`benches/vi_stab.sp`, `benches/vi_law.sp`) and the rows `vi_phase_margin`,
+`vi_x3` and `vi_x3_mismatch`; the datasheet's "Curvature lever's current (vi)" gives their figures.
+
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit

@@ -356,3 +356,29 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   stored value itself.
 - Fix: the weights apart from the measured values (`eistrim/model/numerics.py`, commit c86cf24);
   the test passes.
+
+## vi: x3 spread 0.025 over mismatch with a bare current mirror
+- Seen: `signoff sim signoff/eistrim.toml vi_law --corner tt --schematic --samples 30` on vi's
+  first cut (MP1, MP2A and MP2B lvt 8/4 um on VDD, given only its sense pin S3): x3 from -0.1671
+  to -0.1416, sigma 0.0074, six of 30 samples outside the band of +-0.01 about the tt value
+  (-0.1544), whose 0.02 is about 6 ppm/C of slope that the 27 C trim can't see. X3 sat up to 9.8
+  mV off VTOP.
+- Cause: the copy ratio k = I3 / (2 I_MP1) carries the devices' threshold mismatch as ln k ~ dVth
+  gm / I (lvt pfet, 10.9 mV um: 1.9 mV a device at 8/4), and gm / I falls as T rises (1 / n VT in
+  weak inversion, the overdrive's T^0.75 in strong), so the ratio error is also a temperature
+  exponent, d ln k / d ln T ~ -ln k, about 0.7 % a sigma here. R3's law alone gives -0.156.
+- Fix: source degeneration, four res_high_po units of R1's size under each of MP1, MP2A and MP2B
+  (I RS = VTOP x 4/26 = 0.17 V, flat over temperature and corners): the ratio error falls to dVth /
+  (I RS + I / gm) and its temperature law to dVth (I / gm) / (I RS + I / gm)^2. Same bench: x3 from
+  -0.1599 to -0.1534, sigma 0.0013; -0.1564 at tt, -0.1548 at slow, -0.1580 at fast.
+
+## vi: amplifier's output pinned at the tail at slow once degenerated
+- Seen: `signoff sim ... vi_stab vi_law --corner slow --schematic` with the degeneration at five
+  units (0.21 V) and the first amplifier: X3 26 mV under VTOP, loop gain 13 dB at 1 Hz, G at 0.547
+  V against the tail T at 0.526 V (dev run of the vi_stab deck's operating point at slow).
+- Cause: MP1 needed VSG 0.94 V (lvt pfet at ss, -40 C, 1.7 V, its body on VDD under 0.21 V of
+  back bias), and G can fall no lower than the tail, VTOP less the lvt pair's VGS.
+- Fix: the pair as nfet_01v8 8/4 um (a larger VGS puts T at 0.45 V; matching 3.36 against 5.46 mV
+  um), MP1, MP2A and MP2B at 16/4 um with their bodies on their own sources, and four units of RS
+  (0.17 V): G 0.24 V above T at slow, 0.17 V at sf, -40 C, 1.7 V, the least of ten corner
+  crossings in a dev run of the vi_stab deck.
