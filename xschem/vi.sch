@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l33 lab=E3}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=G}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l35 lab=S2A}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=S2A}
-T {copy into E3, first of two units of MP1, on RS2A: I3 ~7.9 uA at 27 C} 1250 -440 0 0 0.2 0.2 {}
+T {copy into E3, first of two units of MP1, on RS2A: I3 8.0 uA at 27 C (vi_law, tt)} 1250 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2B L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l37 lab=E3}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l38 lab=G}

@@ -35,10 +35,10 @@ and the target fails at the end if any missed. The tables that signoff writes ar
 
 The benches are `tc` and `trim` (PTAT core, trim string, trim multiplexer and decoder), `psrr`,
 `psrr_load` and `noise` (range divider, filter, follower), `loadreg`, `ea_stab` (error amplifier, at
-codes 0, 15 and 31), `fol_stab` (follower), `headroom` (both amplifiers), `startup_hold` (start-up)
-and `trim_mux_ron` (trim switch). `tc` and `trim` trim and step the codes at 27 C and sweep the
-temperature themselves, so for them only the process, the supply and the passives of a corner
-count. This is why ff_hot_low and ff_cold_low give the same figures there.
+codes 0, 15 and 31), `fol_stab` (follower), `headroom` (both amplifiers), `startup_hold` (start-up),
+`trim_mux_ron` (trim switch), and `vi_stab` and `vi_law` (vi). `tc` and `trim` trim and step the
+codes at 27 C and sweep the temperature themselves, so for them only the process, the supply and the
+passives of a corner count. This is why ff_hot_low and ff_cold_low give the same figures there.
 
 ## Results
 
@@ -97,6 +97,24 @@ The two added crossings:
 
 The least start-up hold margin is now at ss_cold_low_rc_low, 10.6 mV: the wider bias diode lowered
 the VTOP at which the injector lets go (it was 16.5 mV there before).
+
+### vi at the crossings
+
+`vi_stab` and `vi_law` (vi, the curvature lever's current) joined the benches of `make crossings`
+with the degenerated vi; the table above predates them and the lever. They were run apart on the
+design of commit 3aa78ff, every block a schematic (`signoff sim crossings/crossings.toml vi_stab
+vi_law --corner ss_cold_high,ff_hot_low,ss_cold_low_rc_low,ff_hot_high_rc_high,ff_cold_low,sf,fs,
+sf_cold_high_rc_high,fs_hot_low_rc_low --schematic --samples 0 -j 2`); both converged at every corner
+and met their rows. x3 lies within 0.003 of its tt value (-0.1564) at every crossing. `vi_law`
+sweeps the temperature itself, so only the process, the supply and the passives of a corner count
+for it, and ff_hot_low and ff_cold_low agree.
+
+| Row | Limit | ss_cold_high | ff_hot_low | ss_cold_low_rc_low | ff_hot_high_rc_high | ff_cold_low | sf | fs | sf_cold_high_rc_high | fs_hot_low_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vi's phase margin (deg) | 60 min | 85.8 | 82.4 | 84.0 | 83.9 | 83.8 | 84.4 | 83.2 | 87.5 | 81.3 |
+| vi's crossover (kHz) |  | 398 | 322 | 506 | 264 | 473 | 432 | 320 | 413 | 330 |
+| x3, VTOP held | -0.1664 to -0.1464 | -0.1573 | -0.1547 | -0.1538 | -0.1581 | -0.1547 | -0.1561 | -0.1582 | -0.1571 | -0.1548 |
+| vi's supply current at 27 C (uA) |  | 13.99 | 13.90 | 16.37 | 12.23 | 13.90 | 14.09 | 13.81 | 12.41 | 16.16 |
 
 ## Start-up beyond the 10 us ramp
 

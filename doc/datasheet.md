@@ -321,9 +321,10 @@ It is combinational, so its outputs follow the static pins from power-up on.
 | follower | about 10,000 um2 | estimate |
 | lpf | about 17,000 um2 | estimate |
 | rng_div | about 3,000 um2 | estimate |
+| vi | about 7,000 um2 | estimate (2,340 um2 of devices, 625 of them the MIM of CC) |
 | startup, bias, trim_mux | about 1,200 um2 together | estimate |
 | trim_dec | about 200 um2 of standard cells | Yosys cell area, before placement |
-| Whole reference | about 106,000 um2 (0.11 mm2) | drawn cells plus the estimates, without top-level wiring |
+| Whole reference | about 106,000 um2 (0.11 mm2) before the lever, about 113,000 um2 with vi | drawn cells plus the estimates, without top-level wiring (the core as drawn before the lever) |
 
 The estimates are not layout. Each is the sum of the device areas in the block's schematic netlist
 (MOS gate width by length plus source and drain strips, resistor bodies, MIM plates), times 3, the
@@ -340,6 +341,57 @@ out well above their estimate.
 ![Error amplifier layout](ea_layout.png)
 
 *Figure 8. The error amplifier as drawn (`make layout-png`, from `layout/ea.tcl`).*
+
+## Curvature lever's current (vi)
+
+The second curvature lever (a third pnp Q3 at a flat current, joined to Q2's emitter through R_NL)
+takes its current from vi. A one-stage amplifier holds X3, the top of R3 (26 res_high_po units of
+R1's size in the core), at VTOP through MP1, and two copies of MP1 feed I3 = 2 VTOP / R3 into Q3's
+emitter, so that I3's temperature law is R3's sheet's: x3 = d ln I3 / d ln T about -0.156. MP1 and
+its copies stand on four units of R1's size each (0.17 V), which makes the copy ratio follow those
+resistors rather than the devices' thresholds. The amplifier reads R3's top on a sense wire of its
+own (pin S3, tied to X3 at the core). A comparator releases vi once Q1's emitter lies below 0.83
+VTOP, that is once the core conducts.
+
+| Figure | tt | slow | fast | 30 mismatch samples at tt | Row, limit |
+|---|---|---|---|---|---|
+| Phase margin of vi's own loop, and its crossover | 83.8 deg, 374 kHz | 87.1 deg, 321 kHz | 80.6 deg, 413 kHz | 83.4 to 84.4 deg | vi_phase_margin, 60 deg min |
+| x3, VTOP held at 1.1155 V, -40 to 125 C | -0.1564 | -0.1548 | -0.1580 | -0.1599 to -0.1534 (sigma 0.0013) | vi_x3, vi_x3_mismatch, -0.1664 to -0.1464 |
+| I3 over -40 to 125 C | 7.56 to 8.22 uA | 6.71 to 7.29 uA | 8.79 to 9.56 uA | | |
+| vi's supply current at 27 C | 13.95 uA | 12.33 uA | 16.24 uA | 13.85 to 14.09 uA | (in supply_current) |
+
+Runs: `signoff sim signoff/eistrim.toml vi_stab vi_law --corner tt,slow,fast --schematic --samples 0
+-j 2` and the same with `--corner tt --samples 30`, commit 3aa78ff, every block a schematic. The
+benches hold VTOP from a source through 10 ohm and take vi among its neighbours (the core, the trim
+switches at code 15, the bias and the range divider) with the top's wire estimates. `vi_stab` cuts
+the loop between X3 and S3 by Tian's method; `vi_law` reads I3 in a 0 V source between vi and Q3's
+emitter every 5 C and fits a straight line to ln I3 against ln T by least squares, whose slope is
+x3. The band of x3's rows is 0.02 wide about the tt value: 0.1 of x3 is about 29 ppm/C of VREF's
+slope at the lever's weight (design review P5-8), which the 27 C trim can't see. vi's current
+follows I3, which is VTOP over the res_high_po sheet: it is highest at fast (low resistors).
+
+![vi's loop gain](plot_vi_stab.png)
+
+*Figure 9. vi's loop gain, magnitude and phase, at tt, slow and fast. Run: `signoff sim
+signoff/eistrim.toml vi_stab --corner tt,slow,fast --schematic --samples 0 -j 2 --out
+build/plots/vi_stab`, commit 3aa78ff (`make plots` runs it without `--schematic`).*
+
+Also run, and not kept as rows: both vi benches at the nine crossings of `doc/crossings.md`
+(`signoff sim crossings/crossings.toml vi_stab vi_law --corner ... --schematic`, the design of commit
+3aa78ff): phase margin 81.3 to 87.5 deg, x3 -0.1582 to -0.1538. vi's loop cut in the same place in
+the whole circuit with the core loop closed (a dev deck, not committed): 83.2, 86.8 and 79.5 deg at
+386, 335 and 422 kHz at tt, slow and fast, within 1.1 deg of the block bench; its gain at 1 Hz is
+some 35 dB lower there, as the core loop takes back part of each change of I3. The core loop's own
+margin (`ea_stab`, code 15, RNG 0, schematic) is 66.3, 74.1 and 57.7 deg (66.3, 74.1 and 57.8
+with the first vi).
+
+The whole-circuit figures above this section predate the lever. With it, on the schematics at tt
+(`signoff sim signoff/eistrim.toml tc iq psrr noise startup startup_hold headroom --corner tt
+--schematic --samples 0 -j 2`, the design of commit 3aa78ff): TC 6.53 / 6.43 ppm/C at code 15
+(5.89 / 5.95 ppm/C at code 16 with the first vi; x3 moved from -0.1544 to -0.1564, and by the
+rule of P5-8 0.002 of x3 is about 0.6 ppm/C), VREF after trim -0.100 / -0.096 %, supply current 144.5 / 145.3 uA, PSRR at 10 kHz 46.9 /
+46.7 dB, noise 92.7 / 115.5 uVrms, start-up 265.4 us at most, injector hold 32.3 mV, amplifier
+headroom 127.2 mV; all met, the stretch row for noise (90 uVrms) missed as with the first vi.
 
 ## Specification rows
 
