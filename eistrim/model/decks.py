@@ -30,20 +30,22 @@ NOISE_POINTS_PER_DECADE = 20
 VTOP_SOURCE_OHMS = 10
 # where each search for the core's balance starts: about V_t, the VTOP of zero slope
 VTOP_GUESS = 1.12
-# the curvature lever's current source, as the top wires it (spice/eistrim.spice)
-LEVER_SOURCE = "xvi vdd 0 vtop nb_ea x3 e3 a vh vi"
+# the curvature lever's current source, as the top wires it (spice/eistrim.spice): S3 on X3 at the core
+LEVER_SOURCE = "xvi vdd 0 vtop nb_ea x3 x3 e3 a vh vi"
 
 
 def wire_loads(*nets):
     """The top's wire estimates (its Cw<NET> lines in spice/eistrim.spice) on the named nets, as the
     bench's capacitors to ground, so that a block bench loads its nets as the top does."""
     top = (Path(__file__).resolve().parents[2] / bench.TOP).read_text()
-    found = {name.lower(): value for name, value in
-             re.findall(r"^Cw\w+\s+(\w+)\s+VSS\s+(\S+)\s*$", top, re.IGNORECASE | re.MULTILINE)}
+    found = {}
+    for name, net, value in re.findall(r"^Cw(\w+)\s+(\w+)\s+VSS\s+(\S+)\s*$", top, re.IGNORECASE | re.MULTILINE):
+        found.setdefault(net.lower(), []).append((name.lower(), value))
     missing = [net for net in nets if net not in found]
     if missing:
         raise ModelError(f"{bench.TOP} has no wire estimate on {', '.join(missing)}")
-    return "\n".join(f"cw{net} {net} 0 {found[net]}" for net in nets)
+    # a net may carry more than one wire (X3: the force and the sense line), each its own capacitor
+    return "\n".join(f"cw{name} {net} 0 {value}" for net in nets for name, value in found[net])
 
 
 def opening(run, title):
