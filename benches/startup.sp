@@ -56,8 +56,10 @@ while runs < 2
   * own plot to a value that the check refuses, and must leave 100 us of the run settled.
   let m_settle = -1
   meas tran m_settle when err = 1e-3 cross = last
+  * Off its level, the run keeps its final error for startup_level to judge and gives no settling
+  * time, so that startup_settle has no figure from this run and fails.
   if abs(final_err_pct) >= 5
-    echo "error: VREF ends at $&vfinal V, not near $&level V; no settling time"
+    echo "VREF ends at $&vfinal V, not near $&level V: no settling time"
   else
     if m_settle <= 0 | m_settle > 900u
       echo "error: VREF did not settle within the run (last crossing of 0.1 % at $&m_settle s)"
