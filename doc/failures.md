@@ -413,3 +413,85 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   um), MP1, MP2A and MP2B at 16/4 um with their bodies on their own sources, and four units of RS
   (0.17 V): G 0.24 V above T at slow, 0.17 V at sf, -40 C, 1.7 V, the least of ten corner
   crossings in a dev run of the vi_stab deck.
+
+## Curvature lever: a second resting state of the core at cold
+- Seen: with vi's first cut released by the start-up's own release (its inverter's output), the
+  whole circuit's `tc` bench at tt (RNG 1, schematic, not committed) found VREF about 0.74 V at
+  -40 C instead of 1.0 V, and a transient from that operating point (dev deck, 5 ms) stayed there:
+  VTOP about 0.82 V, the taps balanced, vi on. The 10 us start-up itself went to the right state.
+- Cause: with I3 at full strength while the core runs far below its working current, R_NL pushes
+  about 2 uA into Q2 and holds C, and with it TB, up. In the core alone (dev deck: VTOP from a
+  source, code 16, vi's enable tied on), INA - TB is negative below about 0.85 V of VTOP at -40 C
+  and at most +5 mV above it; with vi off it is +25 mV there. The start-up lets go at about 0.78 V
+  (`startup_hold`'s held state), below that edge, so vi came on where the core with the lever
+  pulls the wrong way.
+- Fix, first try (not committed): vi's own release, a copy of the bias current on NB against a
+  pull-up 2.5 times the start-up's. At -40 C it released at about 1.03 V at ss and 1.7 V, 1.15 V
+  at tt and not at all up to 1.25 V at ff and 1.98 V (dev deck of the core alone): a PMOS pull-up
+  from VDD is no reference for a window from 0.85 to 1.1 V.
+- Fix kept: a comparator in vi releases it once Q1's emitter A lies below VH, a tap of the range
+  divider at 0.83 of VTOP, that is once R4 drops a sixth of VTOP (the core conducts). Q1's VEB
+  sets the release, as it sets the edge: about 1.0 V at -40 C at tt, ss and ff alike (dev deck),
+  between the edge and the working VTOP of 1.116 V. Its load mirror is 1.2 : 1, so vi stays off
+  while NB carries nothing. The release and the edge are measured by the lever bench
+  (`doc/lever.md`).
+
+## Curvature lever: Newton at cold through ngspice's transient fallback
+- Seen: `signoff sim signoff/eistrim.toml tc --corner slow --schematic` (not committed): the
+  operating points at -35 and -40 C came only from ngspice's transient fallback (VREF 0.33 V),
+  which the bench refuses.
+- Cause: vi's output G, the gate of MP1 and its copies, reaches ground only through vi's amplifier,
+  which is off at Newton's all-zero start, as the amplifiers' N1 nodes (see "Whole circuit: every
+  operating point through gmin stepping").
+- Fix: G nodeset at VDD - 0.9 V, with X3 at 1.12 V and EN at VDD, in every whole-circuit deck, the
+  trim search and the model's block benches; every point keeps its level check. In the model's
+  comparison of every code at -40 and 125 C, a jump from one code at 125 C to the next at -40 C
+  still ended in the fallback at slow; the codes are now run one temperature at a time.
+
+## Range divider: no string within 0.01 % of both taps at the new V_t
+- Seen: `python3 scripts/rng_div.py` stopped: no string of 150 to 399 units had both taps within
+  1e-4 of 0.8 / V_t and 1.0 / V_t at V_t = 1.1145 V.
+- Fix: taps within 0.02 % (0.2 mV of VTOP, 0.7 uV/C of slope, under a tenth of a ppm/C), strings
+  from 100 units: 117 units, taps 84 and 105, VH at 97.
+
+## Core: xschem netlisted the old ports
+- Seen: ngspice "Too many parameters for subcircuit type ptat_core" after E3 and X3 were added.
+- Cause: with top_is_subckt, xschem takes a cell's .subckt pins from its symbol, and
+  xschem/ptat_core.sym still had the old ones.
+- Fix: the symbol typed again (`make symbols`) with every port change; the symbols are committed
+  beside their schematics.
+
+## vi: the copy's ratio moved with the supply
+- Seen: the model's block bench at tt (not committed): the core's supply term 305 to 1100 uV/V at
+  VTOP, against 14 to 51 before the lever, and `model_supply_step` 36 uV against 20.
+- Cause: MP1 and its copies MP2A and MP2B (lvt 8/4 um) sat at VSD 0.59 and 0.98 V at 1.7 V; their
+  output conductances differ, so the copy's ratio moved 0.64 %/V with the supply (dev deck, tt,
+  VTOP held), and through beta VT d ln I3 that is about 1 mV/V at VTOP.
+- Fix: longer devices (L 8) and then the degeneration that vi's x3 needed ("vi: x3 spread 0.025
+  over mismatch"), and the model's supply term for the core taken as the chord from 1.7 to 1.98 V:
+  the core's law bends (steeper near 1.7 V), so a slope at 1.84 V is not its chord.
+
+## Planted fault R_NL to Q1's emitter: refused, not caught
+- Seen: `signoff run signoff/ptat_core.toml` with the fault R_NL from A to E3 under `tc`: "no item
+  of spec:tc went from pass to fail", every run an error: VREF +17.7 % at the middle code, out of
+  the trim's reach, refused by the bench's level check.
+- Cause: with R_NL on A the lever's current lands in Q1 and moves the balance far more than its
+  curvature; every whole-circuit bench then refuses the operating point, and an error is no catch.
+  The start-up deck, whose row `startup_level` exists to judge the level, also voided its own run
+  with an error line whenever VREF ended off its level, so that row could never fail by its figure.
+- Fix: the start-up deck keeps the final error and gives no settling time when VREF is off its
+  level (`startup_settle` then has no figure and fails); the fault stands in `signoff/eistrim.toml`
+  under `startup_level`, which it misses at +17.5 % (tt, dev run of the patched copy).
+
+## Curvature lever: more noise, noise_stretch missed
+- Seen: `signoff sim signoff/eistrim.toml noise --corner tt --schematic` on commit 1137369: 92.7 and
+  115.6 uVrms (RNG 0 and 1) against 55.7 and 68.6 before the lever; the row's limit is 150, the
+  stretch row's 90.
+- Cause: a .noise run of the same deck with every device's share: Q1's flicker gives 69 of the 92.7
+  uVrms. The lever lowers the core's own gain S = d(INA - TB)/dVTOP (magnitude 0.047 to 0.058 over
+  temperature in the model's block bench; in the core alone at -40 C about 49 mV/V near the working
+  point with vi on against 70 with it off, dev deck): a rise of the branch current lowers I_NL,
+  which takes back part of the B tap's rise, so Q1's noise at A appears larger at VTOP; and Q1 runs
+  at 3.6 uA instead of 5.0. vi's own devices give about 2 uVrms.
+- Not fixed: the loss of gain comes with the lever's weight (both follow 1 / R_eff), and Q1 is one
+  unit of the largest pnp the kit draws. The row itself is met; the stretch row is printed missed.
