@@ -112,6 +112,26 @@ $(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl xschem/ptat_core_sizes.tcl
 spread: all
 	$(PYTHON) -m eistrim.spread --jobs $(CROSSING_JOBS) --out $(BUILD)/spread --record doc/spread.md
 
+# ---- the curvature lever: outside CI, on the schematic (the drawn core is being redrawn) ----
+# The lever over R_NL and R3 at tt (15 variants, 2 at once), the margins of the core's second resting
+# state at tt, slow and fast with the what-if of R_NL a third under, and the CI's own margin bench over
+# the 30 mismatch samples; then the record doc/lever.md. The commit is named before the runs.
+.PHONY: lever
+LEVER := $(BUILD)/lever
+LEVER_JOBS := 2
+LEVER_SWEEP := signoff sim lever/lever.toml lever_sweep --corner tt --schematic --samples 0 -j 1 --out $(LEVER)/sweep
+LEVER_CORNERS := signoff sim lever/lever.toml lever_what_if --corner tt,slow,fast --schematic --samples 0 -j $(LEVER_JOBS) --out $(LEVER)/corners
+LEVER_SAMPLES := signoff sim signoff/eistrim.toml lever_cliff --corner tt --schematic --samples 30 -j $(LEVER_JOBS) --out $(LEVER)/samples
+lever: netlists decoder
+	rm -rf $(LEVER); mkdir -p $(LEVER)
+	echo "$(COMMIT)" > $(LEVER)/commit
+	$(call with_progress,$(LEVER_SWEEP),$(LEVER)/sweep)
+	$(call with_progress,$(LEVER_CORNERS),$(LEVER)/corners)
+	$(call with_progress,$(LEVER_SAMPLES),$(LEVER)/samples)
+	$(PYTHON) -m eistrim.lever record --sweep $(LEVER)/sweep --corners $(LEVER)/corners --samples $(LEVER)/samples \
+	  --commit "$$(cat $(LEVER)/commit)" --command "$(LEVER_SWEEP)" --command "$(LEVER_CORNERS)" \
+	  --command "$(LEVER_SAMPLES)" --out doc/lever.md
+
 # ---- pictures of the drawn cells for the README (committed, remade with make layout-png after a change) ----
 PYTHON_EXE ?= python3
 .PHONY: layout-png

@@ -195,6 +195,8 @@ Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2
     make crossings        # every block's shortest bench at nine corner crossings, doc/crossings.md
     make startup-ramps    # start-up from 1 ms and 10 ms ramps and with 3 sigma of offset, doc/crossings.md
     make spread           # both poly sheets drawn apart with the mismatch samples, doc/spread.md
+    make lever            # the curvature lever over R_NL and R3 and the margins of the core's second
+                          # resting state, on the schematic, doc/lever.md
 
 The model, the decoder and the datasheet's plots:
 
@@ -221,10 +223,12 @@ The model, the decoder and the datasheet's plots:
   and its fit, the noise put together in `noise.py`, and the comparison with the transistors in
   `transistors.py` and `__main__.py`.
 - `benches/`: plain ngspice decks; `eistrim/`: the Python command benches (trim search and
-  temperature sweep, all 32 codes), the headroom listing, the spread run and their measurements;
-  `tests/`: their tests, and `tests/faults/` the planted faults.
+  temperature sweep, all 32 codes), the headroom listing, the spread run, the curvature lever's
+  bench (`lever.py`) and their measurements; `tests/`: their tests, and `tests/faults/` the planted
+  faults.
 - `signoff/`: the configurations (the whole circuit, the drawn core, the drawn amplifier), the
-  locked limits and the pending list; `crossings/`: the extra corners of `make crossings`.
+  locked limits and the pending list; `crossings/`: the extra corners of `make crossings`;
+  `lever/`: the benches of `make lever` that CI does not run.
 - `doc/datasheet.md`: the datasheet, with its plots from `scripts/plots.py`.
 - `doc/design_review.rst`: the reviews and where each finding stands; `doc/failures.md`: design
   failures met on the way, with cause and fix; `doc/crossings.md` and `doc/spread.md`: the records
