@@ -308,8 +308,8 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - Known-answer tests in ``tests/test_model.py``: each block's fit recovers the parameters of a
        known law (core, error amplifier, divider, follower); the trapezoid integral, the central
        difference, the root search, ``spice_value``, the crossing time and the noise sum against
-       values worked out by hand; the model in Icarus against a point worked out by hand at 25 C
-       with the supply and the load off their fit values. The root search's test found a fault
+       values calculated from their definitions; the model in Icarus against a point calculated
+       from the laws at 25 C with the supply and the load off their fit values. The root search's test found a fault
        (``doc/failures.md``, "Model: the amplifier's transconductance from a halved end value"),
        mended.
      - pytest (part of ``make test``).
