@@ -11,11 +11,14 @@ and benches read and run again, the records read against the history, and the be
 crossings outside the project's set. A review of the plan for steps 5 and 6 (the second curvature
 lever and the chopped error amplifier, in the plan "Eistrim architecture", section "Order of work"),
 before any design work on them, added P5-1 to P5-10; their fixes are in the plan, and their tests
-come with those steps. This table keeps each finding: the failing case, its severity, the fix built
-into the circuit (or the reason for none), and the bench or run that covers it. "Now" gives where
-each one stands, from the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit b348b10
-(the PTAT core and the error amplifier extracted from their layouts, every other block as its
-schematic) unless another run is named; a part not built yet stands on ``signoff/pending``.
+come with those steps. A review of the model from block benches (step 4) added R5-1 to R5-7, and
+building step 5 (the curvature lever) found L5-1. This table keeps each finding: the failing case,
+its severity, the fix built into the circuit (or the reason for none), and the bench or run that
+covers it. "Now" gives where each one stands. For P5-1 to P5-10, R5-1 to R5-7 and L5-1 that is the
+whole ``signoff run`` of ``.ci/run`` on a clean clone of commit f03fce1, the core with its curvature
+lever; for the earlier rows it is the run of commit b348b10, the design before the lever, unless
+another run is named (both with the PTAT core and the error amplifier extracted from their layouts,
+every other block as its schematic). A part not built yet stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -410,8 +413,13 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - serious (the step misses its budget about twice)
      - In the plan: beta = R4 / (ln 8 (R_NL + VT/I_Q3 + r_E2)), I3 about 6 to 8 uA, R_NL about 15
        to 20 kohm (box 8 ppm/C or less in an idealised model of the core); no buffer on VEB3.
-     - A lever bench (the core with Q3 and vi, over I3 and R_NL), ``tc`` and ``tc_stretch``; with
-       step 5.
+     - A lever bench (the core with Q3 and vi, over I3 and R_NL), ``tc`` and ``tc_stretch``. Built:
+       Q3 a dummy of the array, R3 26 units of R1's size (280 kohm) held at VTOP by vi, which copies
+       its current twice into E3 (I3 about 7.8 uA at tt), R_NL 2 x 36 um (17.1 kohm) from C to E3;
+       the lever bench's table is ``doc/lever.md``. Now: the model's core bench fits a weight of 2.52
+       and x2 - x3 of 1.10 (``model``, tt, in ``doc/datasheet.md``); ``tc`` 3.42 to 6.52 ppm/C over
+       tt, slow and fast at both RNG with the core drawn (``ptat_core``), 3.43 to 6.50 in
+       ``eistrim``, so ``tc_stretch`` (12) is met, against 18.6 to 20.4 before the lever.
    * - P5-2
      - Choppers in the mirror break the cascode Miller compensation in PH2: Cc returns at D1 and
        MK1 feeds N1, so with the demodulator in the mirror PH2 routes Cc's current to N1 inverted:
@@ -438,7 +446,12 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - In the plan: V_t found again, R4/R1 re-centred, rng_div re-tapped and the bias resistor
        re-sized; the graded string typed again with the lever (the step grows about 35 % at a
        fixed string).
-     - ``tc``, the ``trim`` rows and ``headroom``; with step 5.
+     - ``tc``, the ``trim`` rows and ``headroom``. Built: V_t found again at 1.1145 V, R4 from 97.3
+       to 109.2 kohm (f from 0.23 to 0.20), the string typed with the lever in the generator's
+       equations, the divider at 117 units with taps 84 and 105, RB from L 336 to 273 um. Now: codes
+       15, 14 and 15 at tt, slow and fast; steps 0.2494 to 0.2520 %, reach -3.875 % or lower and
+       +3.871 % or higher; headroom 114.2 mV least (fast, RNG 0); every search of ``make spread``
+       found a code, the sheets apart included (``doc/spread.md``, commit b7ce886).
    * - P5-5
      - Changing the mode or stopping CLK moves VREF by up to 1 % at 3 sigma: trimmed on the mean
        of the two phases, any static state carries the amplifier's offset, 1.02 % of VREF a mV, so
@@ -454,8 +467,14 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - The current pushed into Q2 cuts the start-up hold: about 3 uA into Q2's emitter at about
        3 uA a branch takes the hold from 21.5 to about 3.6 mV (estimate), under the 5 mV row.
      - minor
-     - In the plan: vi released only once the core conducts.
-     - ``startup_hold_margin``; with step 5.
+     - In the plan: vi released only once the core conducts. Built: a comparator in vi releases
+       it once Q1's emitter A lies below VH = 0.83 VTOP (a tap of the range divider). Released by the
+       start-up's own signal, vi's first cut let the core rest at a second state at cold
+       (``doc/failures.md``, "Curvature lever: a second resting state of the core at cold").
+     - ``startup_hold_margin`` and the lever's rows ``lever_release_margin`` and
+       ``lever_working_margin`` (at least 50 mV each). Now: hold 14.3 mV least (slow), 32.1 mV
+       least over 30 samples; vi's release 108.6 mV above the edge of the second state (slow), 95.4
+       mV over 30 samples, and 115.6 mV below the working VTOP (fast), 101.7 mV over the samples.
    * - P5-7
      - A divider without reset stays X in the reset test: Icarus, RTL and gates, CHOP = 1, PH1
        and PH2 unknown.
@@ -467,13 +486,19 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
        is about 6; the trim's quantisation adds up to about 4.2.
      - minor
      - In the plan: curvature 4 or less, quantisation 4.2 or less, x3 3 ppm/C or less.
-     - ``tc``; with step 5.
+     - ``tc`` and the project's rows ``vi_x3`` and ``vi_x3_mismatch`` (within 0.01 of x3 at tt). Now:
+       x3 -0.1580 to -0.1547 at the three corners, -0.1576 to -0.1542 over 30 samples; the
+       whole circuit's curvature after a straight-line fit is 3.6 to 6.0 ppm/C (``tc`` sweeps of the
+       run), above the budget's 4 at tt and slow, and the box TC 6.50 ppm/C at worst.
    * - P5-9
      - Node names clashed with the built core: B is the R4B/R1 junction and C is Q2's emitter;
        R_NL at B would weigh R4 (1 + 1/ln 8) / R_NL and add I R1 = 54 mV of drive.
      - minor
      - In the plan: R_NL from C to E3.
-     - LVS of the redrawn core; with step 5.
+     - LVS of the redrawn core, and the planted fault ``tests/faults/r_nl_to_a.patch`` (R_NL from A,
+       schematic and drawing alike). Now: LVS matched; the fault moves VREF 16.6 to 18.0 % off its
+       level at every corner, out of the trim's reach, caught by ``startup_level`` (``tc`` refuses
+       the part at its level check, which signoff counts as an error, not a catch).
    * - P5-10
      - The tolerance of the two-phase mean against the chopped transient meets charge injection:
        INA carries the trim switch (2.2 to 9.6 kohm), TB nothing: 2 f_chop q dR is about 1.8 uV
@@ -481,3 +506,59 @@ schematic) unless another run is named; a part not built yet stands on ``signoff
      - minor
      - In the plan: a dummy switch in series with TB.
      - The two-phase mean held against the chopped transient; with step 6.
+   * - R5-1
+     - The model's 1 mV rows can't see a missing temperature term: at tt, RNG 0, the trim gain's TC
+       terms dropped move VREF up to 261 uV at the end codes, the PTAT term's cubic 355 to 387 uV.
+     - minor
+     - Not built in step 5. The PTAT term lost its cubic there: the lever's own law, BETA (VEB2 -
+       VEB3) with VEB2 - VEB3 fitted as VT (DX ln(T/T0) + LN) from nodes C and E3, now carries the
+       curvature beyond the resistors' second order.
+     - Open. ``model_codes`` 0.303 mV worst (fast, RNG 1).
+   * - R5-2
+     - The load law is fitted and compared at the same two loads (60 uV off a straight line at 50
+       uA, fast, RNG 0).
+     - minor
+     - Not built in step 5.
+     - Open.
+   * - R5-3
+     - The model's noise and delay are held by no row, and the delay is circular.
+     - minor
+     - Not built in step 5.
+     - Open. The ratios are printed: noise 0.91 to 1.09 of the ``noise`` deck's (the model's noise
+       sum against the lever's vi and Q1's flicker), delay 0.983 to 0.987.
+   * - R5-4
+     - The start-up's pull-up (pfet_01v8 0.42/20 um) sits outside its model's checked range at slow.
+     - minor
+     - Not built in step 5 (the start-up is unchanged; vi's release uses no such device).
+     - Open.
+   * - R5-5
+     - Comments beside devices no longer matched the circuit: the follower's pair, tail and sink,
+       and the bias resistor's.
+     - minor
+     - The follower's comments and the bias resistor's typed from the headroom bench's operating
+       point at tt (commit 1137369); the bias resistor re-sized for the new V_t.
+     - Reading.
+   * - R5-6
+     - Wording said a person did the work ("worked out by hand").
+     - minor
+     - "calculated" in ``doc/design_review.rst`` and in ``tests/test_model.py`` (its value and its
+       test's name).
+     - Reading.
+   * - R5-7
+     - Open: the amplifier's gain in the model against its bench.
+     - minor
+     - Not settled in step 5.
+     - Open. ``model_codes`` 0.303 mV worst.
+   * - L5-1
+     - The curvature lever lowers the core's own gain around Q1's flicker: noise at VREF rose from
+       55.7 to 68.6 to 92.8 to 115.6 uVrms at tt (RNG 0 and 1), 124.7 at slow; at the crossings sf
+       and sf_cold_high_rc_high the binding row's 150 uVrms is exceeded (165.7 and 200.9 uVrms, RNG
+       1, ``doc/crossings.md``, commit b7ce886), where the kit's pnp flicker is about twice its tt
+       figure. Q1 gives 69 of the 115.6 uVrms at tt and 137 of the 165.7 at sf (.noise by device).
+     - serious outside the specification's corners (it names tt and slow for noise, where the row
+       is met); minor within them
+     - None yet: the loss of gain follows the lever's weight (both go as 1 / R_eff), and Q1 is one
+       unit of the kit's largest pnp. Candidates for a later step: Q1 and Q2 at a higher current, a
+       larger emitter for Q1 in a new array, or a filter corner well under 1 kHz.
+     - ``noise`` (tt and slow) in CI; ``make crossings``. Now: 92.8 to 124.7 uVrms at tt and slow,
+       ``noise_stretch`` (90) missed.
