@@ -416,8 +416,8 @@ every other block as its schematic). A part not built yet stands on ``signoff/pe
      - A lever bench (the core with Q3 and vi, over I3 and R_NL), ``tc`` and ``tc_stretch``. Built:
        Q3 a dummy of the array, R3 26 units of R1's size (280 kohm) held at VTOP by vi, which copies
        its current twice into E3 (I3 about 7.8 uA at tt), R_NL 2 x 36 um (17.1 kohm) from C to E3;
-       the lever bench's table is ``doc/lever.md``. Now: the model's core bench fits a weight of 2.52
-       and x2 - x3 of 1.10 (``model``, tt, in ``doc/datasheet.md``); ``tc`` 3.42 to 6.52 ppm/C over
+       the lever bench's table is ``doc/lever.md``. Now: the model's core bench fits a weight of 2.27
+       (slow) to 2.88 (fast), 2.54 at tt, and x2 - x3 of 1.09 to 1.10 (``model``); ``tc`` 3.42 to 6.52 ppm/C over
        tt, slow and fast at both RNG with the core drawn (``ptat_core``), 3.43 to 6.50 in
        ``eistrim``, so ``tc_stretch`` (12) is met, against 18.6 to 20.4 before the lever.
    * - P5-2
@@ -524,8 +524,8 @@ every other block as its schematic). A part not built yet stands on ``signoff/pe
      - The model's noise and delay are held by no row, and the delay is circular.
      - minor
      - Not built in step 5.
-     - Open. The ratios are printed: noise 0.91 to 1.09 of the ``noise`` deck's (the model's noise
-       sum against the lever's vi and Q1's flicker), delay 0.983 to 0.987.
+     - Open. The ratios are printed: noise 0.91 to 1.10 times the ``noise`` deck's, delay 0.983 to
+       0.992 times the ``startup`` deck's.
    * - R5-4
      - The start-up's pull-up (pfet_01v8 0.42/20 um) sits outside its model's checked range at slow.
      - minor
@@ -551,7 +551,7 @@ every other block as its schematic). A part not built yet stands on ``signoff/pe
      - Open. ``model_codes`` 0.303 mV worst.
    * - L5-1
      - The curvature lever lowers the core's own gain around Q1's flicker: noise at VREF rose from
-       55.7 to 68.6 to 92.8 to 115.6 uVrms at tt (RNG 0 and 1), 124.7 at slow; at the crossings sf
+       55.7 and 68.6 to 92.8 and 115.6 uVrms at tt (RNG 0 and 1), and to 124.7 at slow; at the crossings sf
        and sf_cold_high_rc_high the binding row's 150 uVrms is exceeded (165.7 and 200.9 uVrms, RNG
        1, ``doc/crossings.md``, commit b7ce886), where the kit's pnp flicker is about twice its tt
        figure. Q1 gives 69 of the 115.6 uVrms at tt and 137 of the 165.7 at sf (.noise by device).
