@@ -23,12 +23,15 @@ flow. The datasheet is `doc/datasheet.md`.
    |  bias: VTOP -> res_high_po -> NMOS diode -> tails of ea and follower  |
    |  startup: PMOS injector into VTOP, released by a copy of the bias     |
    |                                                                       |
-   |   ea (two-stage, cascode Miller) --> VTOP (~1.22 V) -----+            |
+   |   ea (two-stage, cascode Miller) --> VTOP (~1.115 V) ----+            |
    |    ^ INA        ^ TB              |                      |            |
-   |    |            |          ptat_core: R4A/R4B (res_high_po + res_generic_po, f = 0.23)
+   |    |            |          ptat_core: R4A/R4B (res_high_po + res_generic_po, f = 0.20)
    |  trim_mux <-- trim string across R4A's section, Q1 (1 pnp) / R1, Q2 (8 pnp)
+   |    |                          C (Q2's emitter) -- R_NL -- E3 -- Q3 (1 pnp)   |
+   |    |      vi: I3 = 2 VTOP / R3 into E3 (R3 in the core), released   |    |
+   |    |          once Q1's emitter A lies below VH = 0.83 VTOP         |    |
    |    ^ SEL[31:0]                                           |            |
-   |  trim_dec (rtl/trim_dec.sv -> sky130_fd_sc_hd)      rng_div (0.8 or 1.0 V tap)
+   |  trim_dec (rtl/trim_dec.sv -> sky130_fd_sc_hd)      rng_div (0.8 or 1.0 V tap, VH)
    |    ^ TRIM4..0                                       RNG --+            |
    |                                                          v            |
    |                                          lpf (1 Mohm, 40 pF, ~4 kHz)  |
@@ -39,13 +42,23 @@ flow. The datasheet is `doc/datasheet.md`.
           VSS
 ```
 
-VTOP = VEB1 + (R4/R1) VT ln 8. A res_generic_po share f = 0.23 of R4 makes R4/R1 rise with
-temperature against the VEB curvature. The share is bounded by the trim's reach: the two poly
-sheets vary apart, and at f = 0.5 a 3-sigma split of the sheets left no code for 0.8 V (`make
-spread`, `doc/spread.md`). The trim moves the A-side sense tap along a graded string of
-res_high_po units, R1's own material, that hangs across one section of R4A, so the trim's range
-follows R1's sheet. The range divider's taps put the trimmed VTOP on the VTOP of zero slope,
-V_t = 1.2176 V (`scripts/rng_div.py`).
+VTOP = VEB1 + (R4/R1) VT ln 8 + beta (VEB2 - VEB3). Two levers take back the curvature of VEB1. A
+res_generic_po share f = 0.20 of R4 makes R4/R1 rise with temperature; the share is bounded by the
+trim's reach, because the two poly sheets vary apart (`make spread`, `doc/spread.md`), and alone it
+removed about a tenth of the curvature (18.6 to 20.4 ppm/C before the second lever). The second
+lever (Filanovsky and Chan; Malcovati et al., "Curvature-compensated BiCMOS bandgap with 1-V supply
+voltage") is a third unit pnp Q3, a dummy of the array, at a flat current I3 = 2 VTOP / R3 from the
+block vi, and R_NL (17.1 kohm) from Q2's emitter C to Q3's emitter E3: VEB2 - VEB3 carries VT (x2 -
+x3) ln(T/T0) with x2 - x3 about 1.1 (I2 PTAT, I3 flat), and the core adds it to VTOP with the weight
+beta = R4 / (ln 8 (R_NL + VT / I_Q3 + r_E2)), about 2.5. I2 / I3 is a ratio of res_high_po values, so
+neither sheet moves the lever's law. With the core far below its working current the lever's current
+would hold Q2's emitter up and the taps apart the wrong way (a second resting state below about
+0.85 V of VTOP at -40 C), so vi releases its current only once Q1's emitter lies below VH, a tap of
+the range divider at 0.83 VTOP. The lever bench (`make lever`, `doc/lever.md`) chose R3 and R_NL.
+The trim moves the A-side sense tap along a graded string of res_high_po units, R1's own material,
+that hangs across one section of R4A, so the trim's range follows R1's sheet; the string's units
+come from the core's equations with the lever in them (`scripts/ptat_core.py`). The range divider's
+taps put the trimmed VTOP on the VTOP of zero slope, V_t = 1.1145 V (`scripts/rng_div.py`).
 
 The error amplifier is a two-stage Miller amplifier with an nfet_01v8_lvt pair (180/5 um a side)
 and lvt cascodes. Its Miller capacitor (about 5.1 pF of MIM) returns at the cascodes' sources, so the
