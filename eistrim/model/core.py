@@ -282,7 +282,7 @@ def fit(core, log):
         f"{worst_residual(slope, temperatures, slopes, t0_c):.2e}")
 
     psr = fit_polynomial(temperatures, core.supply, PSR_DEGREE, t0_c)
-    log(f"core, supply term dVTOP0/dVDD (through the trim switches): {min(core.supply) * 1e6:.2f} to "
+    log(f"core, supply term dVTOP0/dVDD (through the trim switches and vi's copy), chord from 1.7 to 1.98 V: {min(core.supply) * 1e6:.2f} to "
         f"{max(core.supply) * 1e6:.2f} uV/V, fit residual {worst_residual(psr, temperatures, core.supply, t0_c) * 1e9:.1f} nV/V")
 
     parameters = dict(T0_K=t0_k, VEB0=veb0, VG0=vg0, ETA=eta, VEB_CURRENT_TC=current_tc, P0=ptat_coefficients[0])

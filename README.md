@@ -78,80 +78,91 @@ benches of their own (`benches/vi_stab.sp`, `benches/vi_law.sp`) and the rows `v
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-b348b10 (`build/signoff/*/spec/values.csv` and `table.md`). The whole-circuit rows (`eistrim`) run
-with the PTAT core and the error amplifier extracted from their layouts and every other block as its
-schematic. "tt" is the typical corner (tt, 1.8 V, 27 C); "worst" is the worst of tt, slow (ss, 1.7
-V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low), both RNG settings.
+f03fce1, the core with its curvature lever (`build/signoff/*/spec/values.csv` and `table.md`). The
+whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted from their
+layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C);
+"worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast (ff,
+1.98 V, 125 C, low), both RNG settings.
 
 | Row | Limit | tt, RNG = 0 | tt, RNG = 1 | Worst (where) |
 |---|---|---|---|---|
-| VREF after the 27 C trim search (`tc`) | +-0.3 % | -0.025 % (code 16) | -0.021 % (code 16) | -0.117 % (fast, RNG 0) |
-| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 19.06 | 18.96 | 20.37 (slow, RNG 0); fast 18.55 to 18.60 |
-| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 38.7 (RNG 1, sample 15) |
-| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | +0.119 % (RNG 1, sample 27) |
-| PSRR at 10 kHz (`psrr`) | 40 dB min | 47.1 dB | 47.1 dB | 46.1 dB (slow, RNG 1) |
-| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 55.7 | 68.6 | 68.6 (tt, RNG 1) |
-| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.393 mV | 0.395 mV | 0.634 mV (fast, RNG 0) |
-| Supply current, load excluded (`iq`, tt) | 250 uA | 132.5 uA | 133.3 uA | |
-| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.321 mV | | |
-| Error amplifier phase margin, code 15 (`ea_stab`) | 45 deg min | 64.7 deg | | 58.0 deg (fast) |
-| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 64.9 / 71.3 deg | 64.9 / 71.3 deg | 55.8 deg (fast, 0 uA) |
-| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 269.2 us | 271.9 us | 297.2 us (slow, RNG 1) |
-| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.27 % | -0.26 % | -0.74 % (fast, RNG 0) |
-| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2439 / 0.2444 % | 0.2439 / 0.2444 % | 0.2439 (tt) / 0.2459 % (fast) |
-| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.783 / +3.786 % | -3.782 / +3.785 % | -3.782 (tt) / +3.784 % (slow) |
-| TC stretch (`tc`) | 12 ppm/C | 19.06, missed | 18.96, missed | 20.37 (slow), missed |
-| Noise stretch (`noise`) | 90 uVrms | 55.7 | 68.6 | 68.6 |
-| TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 19.08 | 18.97 | 20.37 (slow, RNG 0); fast 18.55 to 18.59 |
-| Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 65.2 deg | | 58.5 deg (fast); slow 71.9 |
-| Model against the trimmed transistors, worst 5 C point (`model`) | 1 mV | 0.037 mV (code 16) | 0.046 mV (code 16) | 0.049 mV (slow, RNG 1, code 14) |
+| VREF after the 27 C trim search (`tc`) | +-0.3 % | -0.001 % (code 15) | +0.003 % (code 15) | +0.106 % (slow, RNG 1) |
+| TC, box, -40 to 125 C, nominal devices (`tc`) | 30 ppm/C | 6.50 | 6.40 | 6.50 (tt, RNG 0); slow 5.55 to 5.63, fast 3.43 to 3.49 |
+| TC over 30 mismatch samples at tt (`tc`) | 80 ppm/C | | | 61.7 (RNG 0, sample 25) |
+| VREF after trim, 30 mismatch samples (`tc`) | +-0.3 % | | | +0.118 % (RNG 0, sample 7) |
+| PSRR at 10 kHz (`psrr`) | 40 dB min | 47.0 dB | 46.8 dB | 45.5 dB (slow, RNG 1) |
+| Noise, 10 Hz to 100 kHz (`noise`, tt and slow) | 150 uVrms | 92.8 | 115.6 | 124.7 (slow, RNG 1) |
+| Load regulation, 0 to 100 uA (`loadreg`) | 1 mV | 0.391 mV | 0.393 mV | 0.624 mV (fast, RNG 0) |
+| Supply current, load excluded (`iq`, tt) | 250 uA | 144.5 uA | 145.3 uA | |
+| Error amplifier offset sigma, 30 samples (`ea_vos`) | 0.4 mV | 0.319 mV | | |
+| Error amplifier phase margin, code 15 (`ea_stab`) | 45 deg min | 66.2 deg | | 57.9 deg (fast) |
+| Follower phase margin, 0 / 100 uA (`fol_stab`) | 45 deg min | 65.0 / 71.3 deg | 65.0 / 71.4 deg | 55.9 deg (fast, 0 uA) |
+| Start-up settling to 0.1 %, 10 us ramp (`startup`) | 500 us | 265.5 us | 265.0 us | 289.0 us (slow, RNG 1) |
+| VREF at the end of start-up, code 15 untrimmed (`startup`) | +-5 % | -0.001 % | +0.003 % | +0.243 % (slow, RNG 1) |
+| Trim step, smallest / largest (`trim`) | 0.2 / 0.3 % | 0.2498 / 0.2503 % | 0.2498 / 0.2502 % | 0.2494 (slow) / 0.2520 % (fast) |
+| Trim reach, code 0 / code 31 (`trim`) | -3.75 / +3.75 % | -3.876 / +3.876 % | -3.875 / +3.876 % | -3.875 (tt) / +3.871 % (slow) |
+| TC stretch (`tc`) | 12 ppm/C | 6.50 | 6.40 | 6.50 (tt), met |
+| Noise stretch (`noise`) | 90 uVrms | 92.8, missed | 115.6, missed | 124.7 (slow), missed |
+| TC with the core drawn (`ptat_core`, `tc`) | 30 ppm/C | 6.52 | 6.42 | 6.52 (tt, RNG 0); fast 3.42 to 3.48 |
+| Core loop phase margin with the amplifier drawn (`ea`, `ea_stab`) | 45 deg min | 66.5 deg | | 58.1 deg (fast); slow 74.0 |
+| Model against the trimmed transistors, worst 5 C point (`model`) | 1 mV | 0.073 mV (code 15) | 0.091 mV (code 15) | 0.100 mV (slow, RNG 1, code 14) |
 | Decoder bench, every code and RNG, decoder and model (`logic`) | 0 failures | 0 of 192 checks | | |
 | Decoder outputs X or Z after power-up, RTL and gates (`logic`) | 0 | 0 | | |
 | Decoder through the stock OpenROAD flow (`flow`): violations / setup / hold slack | 0 / 0 ns / 0 ns min | 0 / 9.13 ns / 8.50 ns | | slow and fast views, 5 % derate |
 
 The `ptat_core` and `ea` configurations hold their own drawn cell extracted and every other block
-as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched.
+as its schematic; both end SIGNOFF PASS with DRC zero and LVS matched. Before the curvature lever
+(the run of commit b348b10) the TC was 18.6 to 20.4 ppm/C and the noise 55.7 / 68.6 uVrms at tt.
 
 The project's own rows (all in `eistrim`, same run): trim switch on resistance at the top tap,
-measured in place in the whole part, 1.82 kohm at fast and 6.71 kohm at slow (at most 20,
-`trim_mux_ron`); the core loop's phase margin at codes 0, 15 and 31, both RNG, 55.5 deg least
+measured in place in the whole part, 1.79 kohm at fast and 5.90 kohm at slow (at most 20,
+`trim_mux_ron`); the core loop's phase margin at codes 0, 15 and 31, both RNG, 55.2 deg least
 (fast, code 0; at least 45, `ea_stab`); PSRR with the high control pins on the rippled supply at 0
-and 100 uA, 46.1 dB least (slow, RNG 1; at least 40, `psrr_load`); tap difference held by the
-start-up injector alone 18.0 mV least (slow; at least 5, `startup_hold`), 29.1 mV least over 30
-mismatch samples at tt; the injector's current at the end of start-up 20.2 pA worst (fast, RNG 0;
+and 100 uA, 45.5 dB least (slow, RNG 1; at least 40, `psrr_load`); tap difference held by the
+start-up injector alone 14.3 mV least (slow; at least 5, `startup_hold`), 32.1 mV least over 30
+mismatch samples at tt; the injector's current at the end of start-up 20.7 pA worst (fast, RNG 1;
 under 1 nA, `startup`); least VDS - VDSAT over every device of the error amplifier and the follower
-119.9 mV (slow, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
-0.600 / 0.598 mV (RNG 0 / 1; at most 1, `fol_vos`); the model against the transistors at every code
-at -40 and 125 C, 0.082 mV worst (slow, RNG 1, code 31; at most 1, `model_codes`), at 1.7 and
-1.98 V, 0.049 mV (`model_supply`), with no load, 0.052 mV (`model_load`), and its change from 1.7
-to 1.98 V and from 100 uA to no load against the transistors', 3.1 and 3.9 uV worst (at most 20,
-`model_supply_step`, `model_load_step`).
+114.2 mV (fast, RNG 0; at least 50, `headroom`); the follower's offset sigma over 30 samples
+0.680 / 0.677 mV (RNG 0 / 1; at most 1, `fol_vos`); vi's loop phase margin 80.4 deg least (fast; at
+least 60, `vi_stab`); x3 from -0.1580 to -0.1547 over the corners and -0.1576 to -0.1542 over 30
+samples (within 0.01 of x3 at tt, `vi_law`); vi's release 108.6 mV above the edge of the core's
+second resting state (95.4 mV over 30 samples) and the working VTOP 115.6 mV above the release
+(101.7 mV over the samples; each at least 50, `lever_cliff`); the model against the transistors at
+every code at -40 and 125 C, 0.303 mV worst (fast, RNG 1, code 31; at most 1, `model_codes`), at
+1.7 and 1.98 V, 0.100 mV (`model_supply`), with no load, 0.103 mV (`model_load`), and its change
+from 1.7 to 1.98 V and from 100 uA to no load against the transistors', 16.6 and 3.1 uV worst (at
+most 20, `model_supply_step`, `model_load_step`).
 
-Outside CI, on commit e8279e1: every block's shortest bench and `tc` at nine corner crossings, and
-start-up from 1 ms and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met; the
-least headroom there is 90.7 mV (fs, 125 C, 1.7 V, passives low) and the least injector hold
-10.6 mV (ss, -40 C, 1.7 V, passives low) (`doc/crossings.md`). The untrimmed spread with the poly
-sheets drawn apart is +0.08 +- 1.65 % (3 sigma) at tt, and none of 618 trim searches with the
-sheets apart failed (`doc/spread.md`).
+Outside CI, on commit b7ce886 (the circuit as in f03fce1): every block's shortest bench and `tc`
+at nine corner crossings, and start-up from 1 ms and 10 ms supply ramps and with 3 sigma of
+error-amplifier offset. Every row is met there except the binding noise row at three crossings
+(sf, RNG 1, 165.7 uVrms; sf_cold_high_rc_high, 160.6 and 200.9 uVrms, against 150; the
+specification names tt and slow for noise; design review L5-1); TC 2.45 to 8.33 ppm/C, the least
+headroom 80.1 mV (fs, 125 C, 1.7 V, passives low) and the least injector hold 7.5 mV (ss, -40 C,
+1.7 V, passives low) (`doc/crossings.md`). The untrimmed spread with the poly sheets drawn apart is
++0.23 +- 2.20 % (3 sigma) at tt, and none of 618 trim searches with the sheets apart failed
+(`doc/spread.md`). The lever bench over R_NL and R3 is `doc/lever.md`.
 
 The model's figures come from the real-number model in Icarus against the transistors in the same
 bench (`python3 -m eistrim.model`, `eistrim/model/`), whose parameters come from the block benches
-of the same run; its noise over 10 Hz to 100 kHz is 0.987 to 1.007 times the `noise` deck's and its
-start-up delay 0.983 to 0.986 times the `startup` deck's, both run in the model bench at the same
+of the same run; its noise over 10 Hz to 100 kHz is 0.91 to 1.10 times the `noise` deck's and its
+start-up delay 0.983 to 0.992 times the `startup` deck's, both run in the model bench at the same
 corner (the datasheet's "Model"). The decoder's figures come from Icarus, around the model on
 parameters from the same run's block benches at tt, and from the flow. No row of the specification
 is pending (`signoff/pending` holds only the note on the missed stretch row).
 
-Five planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
+Six planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug, are checked by every run: in `signoff/ptat_core.toml`, an R4 unit of the drawing wired to
 the other branch (caught by LVS) and the generic-poly share moved from R4 to R1 in the schematic
-generator and the drawing alike (caught by `tc`, 76.5 to 84.6 ppm/C over the three corners); in
-`signoff/eistrim.toml`, the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist
-(caught by the model's agreement, 20.8 to 26.1 mV over the three corners and both RNG settings: the
-transistors' search picks another code, whose model lies steps away), the model's supply term with
-the wrong sign (caught by the model's supply step, 114.8 to 173.2 uV; its 1 mV rows stay met) and
-the decoder selecting the tap one above the code (caught by the decoder's bench, 68 failures); all
-five in the run of commit b348b10.
+generator and the drawing alike (caught by `tc`, 67.9 to 82.6 ppm/C over the three corners); in
+`signoff/eistrim.toml`, R_NL returned to Q1's emitter A instead of Q2's emitter C, schematic and
+drawing alike (the lever's current lands in Q1 and VREF ends 16.6 to 18.0 % off its level, caught by
+`startup_level` at every corner; the `tc` bench refuses such a part at its level check, which is no
+catch), the trim bits TRIM4 and TRIM3 swapped at the decoder in the top netlist (caught by the
+model's agreement, 20.5 to 25.7 mV over the three corners and both RNG settings), the model's supply
+term with the wrong sign (caught by the model's supply step, 519.5 to 980.2 uV; its 1 mV rows stay
+met) and the decoder selecting the tap one above the code (caught by the decoder's bench, 68
+failures); all six in the run of commit f03fce1.
 
 ## Layout
 
@@ -160,7 +171,8 @@ generators (`layout/ptat_core.tcl`, `layout/ea.tcl`), built by `make all` into `
 are DRC clean in signoff's KLayout deck and Magic's rules, match their schematics in LVS, and are
 extracted with capacitance for every whole-circuit bench. Areas are signoff's `CELL.area_um2`: the
 core's from `signoff run signoff/ptat_core.toml` on commit 3977e55 (the core redrawn with the
-curvature lever), the amplifier's from the run of `.ci/run` named under Results.
+curvature lever), the amplifier's from the run of `.ci/run` named under Results (the core's is the
+same there).
 
 | cell | area | matching |
 |---|---|---|
@@ -170,9 +182,10 @@ curvature lever), the amplifier's from the run of `.ci/run` named under Results.
 The core's unit sizes come from its schematic's generator (`xschem/ptat_core_sizes.tcl`, written by
 `scripts/ptat_core.py`), so the drawing and the schematic cannot drift apart. The array sits under
 R1's neighbours, so A and C drop straight from R4AL and R1 into it, and a net that changes channel
-is strapped beside its units. On commit 3977e55 `signoff run signoff/ptat_core.toml` ended SIGNOFF
-PASS: DRC zero, LVS matched, `tc` 5.89 to 8.07 ppm/C over tt, slow and fast at both RNG (the core
-extracted, every other block as its schematic), and both of the core's planted faults caught. The
+is strapped beside its units. In the run named under Results `signoff run signoff/ptat_core.toml`
+ended SIGNOFF PASS: DRC zero, LVS matched, `tc` 3.42 to 6.52 ppm/C over tt, slow and fast at both RNG
+(the core extracted, every other block as its schematic), and both of the core's planted faults
+caught. The
 wiring's resistance is not in any simulation (the extraction is of capacitance); `make core-rx`
 (`scripts/ptat_core_rx.py`, Magic's `extresist`) gives it for the branch nets, 2.6 to 5.9 ohm of
 metal and vias each on that commit (`doc/datasheet.md`, "PTAT core: drawing and wiring"). The
@@ -208,17 +221,13 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
     make test
 
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
-commit b348b10 it ran 15.8 minutes on this machine's 8 cores, alone (6.0 minutes on commit 45d8d44,
-before the model's block benches and comparisons; 62 minutes on commit 7552a51, before the nodesets
-of `doc/failures.md`, "Whole circuit: every operating point through gmin stepping"). Of the 45.2
-run-minutes of the `eistrim` configuration's benches in that run, the 6 `model` runs take 37 % (each
-makes the block benches, runs the model at four supplies and loads, sweeps the whole circuit four
-times and every code at -40 and 125 C, and runs the noise and start-up decks), the 66 `tc` runs 26
-%, the 6 start-up transients 12 %, the 33 `startup_hold` runs 6 % and the 60 `fol_vos` runs 4 %; its
-planted faults take 523 s and those of `ptat_core` 24 s. These shares are the spans of the run
-folders' files, summed. On a clean clone of commit 465c82c (the review's clean-up of the model's
-Python: the top's wire estimates read, not typed again) `.ci/run` ran 14.4 minutes, exit 0, with
-every model figure and fault figure quoted here unchanged.
+commit f03fce1 it ran 22.4 minutes on this machine's 8 cores, with one other job of two cores on the
+machine (`make lever` in another checkout); exit 0, pytest 255 passed, `ea`, `eistrim` and
+`ptat_core` each SIGNOFF PASS. Before the curvature lever it ran 15.8 minutes alone (commit b348b10).
+Of the 82.4 run-minutes of the `eistrim` configuration's benches in the run of f03fce1, the 33
+`lever_cliff` runs take 28 %, the 6 `model` runs 28 %, the 66 `tc` runs 20 %, the 6 start-up
+transients 5 % and the 33 `startup_hold` runs 4 %; its planted faults take 609 s and those of
+`ptat_core` 31 s. These shares are the spans of the run folders' files, summed.
 
 Runs outside CI, each with its record (`JOBS=N` runs N at once; the default is 2):
 
@@ -240,7 +249,8 @@ The model, the decoder and the datasheet's plots:
 ## Layout of the repository
 
 - `xschem/`: the leaf cells, one block a file, with their symbols: ptat_core (typed out by
-  `scripts/ptat_core.py`, with its sizes for the drawing), ea, startup, bias, trim_mux
+  `scripts/ptat_core.py`, with its sizes for the drawing), vi (the curvature lever's current), ea,
+  startup, bias, trim_mux
   (`scripts/trim_mux.py`), rng_div (`scripts/rng_div.py`), lpf, follower.
 - `layout/`: the Magic scripts of the drawn cells.
 - `spice/eistrim.spice`: the top level, hand-written SPICE.
