@@ -37,6 +37,7 @@ import importlib.util
 import math
 import multiprocessing
 import os
+import statistics
 import sys
 import time
 from dataclasses import dataclass
@@ -845,7 +846,7 @@ def what_if_lines(runs):
 
 def sample_lines(runs):
     figures = {name: figures_of(folder) for name, folder in runs.items()}
-    lines = ["| figure | least | run | mean | greatest |", "|---|---|---|---|---|"]
+    lines = ["| figure | least | run | mean | sigma | greatest |", "|---|---|---|---|---|---|"]
     for key, words in (("release_margin_mv", "release - cliff, least of -40 and 125 C"),
                        ("working_margin_mv", "working - release, least of -40 and 125 C"),
                        ("release_margin_m40_mv", "release - cliff at -40 C"),
@@ -853,8 +854,9 @@ def sample_lines(runs):
                        ("working_margin_m40_mv", "working - release at -40 C")):
         values = {name: f[key] for name, f in figures.items()}
         least = min(values, key=values.get)
-        lines.append(f"| {words} | {values[least]:.1f} mV | {least} | {sum(values.values()) / len(values):.1f} mV | "
-                     f"{max(values.values()):.1f} mV |")
+        sigma = statistics.stdev(values.values()) if len(values) > 1 else math.nan
+        lines.append(f"| {words} | {values[least]:.1f} mV | {least} | {statistics.mean(values.values()):.1f} mV | "
+                     f"{sigma:.2f} mV | {max(values.values()):.1f} mV |")
     codes = sorted({int(f["code"]) for f in figures.values()})
     return lines, len(figures), codes
 
@@ -862,7 +864,9 @@ def sample_lines(runs):
 def record(sweep_folder, corners_folder, samples_folder, commit, commands):
     sweep_rows = read_csv(next(iter(run_folders(sweep_folder, "lever_sweep", "lever.csv").values())) / "lever.csv")
     corners = run_folders(corners_folder, "lever_what_if")
-    samples = run_folders(samples_folder, "lever_cliff")
+    samples = {name: folder for name, folder in run_folders(samples_folder, "lever_cliff").items() if "_sample_" in name}
+    if not samples:
+        raise LeverError(f"no mismatch sample among the runs under {samples_folder}")
     sample_table, count, codes = sample_lines(samples)
     lines = [
         "# Curvature lever: the core alone over R_NL and R3, and the margin of its second state", "",
@@ -913,8 +917,8 @@ def record(sweep_folder, corners_folder, samples_folder, commit, commands):
         "",
         *what_if_lines(corners),
         "",
-        f"Over {count} mismatch samples at tt (lever_cliff, -40 and 125 C; trimmed at codes "
-        f"{', '.join(map(str, codes))}):",
+        f"Over {count} mismatch samples at tt (lever_cliff, -40 and 125 C, each sample trimmed at 27 C; codes "
+        f"{codes[0]} to {codes[-1]}):",
         "",
         *sample_table,
         "",
@@ -961,8 +965,9 @@ def choice(rows, corners):
             f"largest INA - TB to {min(peaks):.2f} to {max(peaks):.2f} of the committed core's (below). ")
     over = [row for row in rows if number(row, "curvature_ppm") > 4.0]
     if len(over) == len(rows):
-        text += ("No variant reaches the 4 ppm/C that the architecture's TC budget gives the curvature residual on "
-                 "this bench (doc/failures.md, \"Lever: curvature left over its budget\").")
+        text += ("No variant reaches the 4 ppm/C that the plan \"Eistrim architecture\" (section \"Principle (as "
+                 "built)\", curvature lever 2) budgets for the curvature residual (doc/failures.md, \"Lever: "
+                 "curvature left over its budget\").")
     return [text]
 
 

@@ -280,3 +280,24 @@ def test_forced_on_moves_the_enable_gates_and_leaves_the_inverter_driving_en():
     assert "what-if" in text and "not the product" in text
     with pytest.raises(LeverError):
         forced_on(subcircuit_text(VI, "other"))
+
+
+# ---- the record ----
+def test_the_record_reads_every_run_and_orders_the_corners(tmp_path):
+    from eistrim.lever import run_folders, sample_lines
+    names = ["fast", "tt", "slow", "tt_sample_2", "tt_sample_1"]
+    for index, name in enumerate(names):
+        folder = tmp_path / "spec" / "lever_cliff" / name
+        folder.mkdir(parents=True)
+        margins = {"release_margin_mv": 100 + index, "working_margin_mv": 120 - index, "release_margin_m40_mv": 150,
+                   "release_margin_125_mv": 100 + index, "working_margin_m40_mv": 120 - index, "code": 16}
+        (folder / "figures.csv").write_text("name,value\n" + "".join(f"{k},{v}\n" for k, v in margins.items()))
+    (tmp_path / "spec" / "lever_cliff" / "empty").mkdir()
+    runs = run_folders(tmp_path, "lever_cliff")
+    assert list(runs) == ["tt", "slow", "fast", "tt_sample_1", "tt_sample_2"]
+    lines, count, codes = sample_lines({name: runs[name] for name in runs if "_sample_" in name})
+    assert count == 2 and codes == [16]
+    # least release margin: tt_sample_2 is index 3 (103 mV), tt_sample_1 index 4 (104 mV)
+    assert lines[2].startswith("| release - cliff, least of -40 and 125 C | 103.0 mV | tt_sample_2 | 103.5 mV |")
+    with pytest.raises(LeverError):
+        run_folders(tmp_path, "lever_sweep")

@@ -105,6 +105,12 @@ at -40 and 125 C, 0.082 mV worst (slow, RNG 1, code 31; at most 1, `model_codes`
 to 1.98 V and from 100 uA to no load against the transistors', 3.1 and 3.9 uV worst (at most 20,
 `model_supply_step`, `model_load_step`).
 
+The rows on the curvature lever's second resting state came after that run and were run on the
+schematic only (`make lever`, `doc/lever.md`): vi's release above the cliff of the core with vi forced
+on, 110.2 mV least (slow, 125 C), and the working VTOP above the release, 115.7 mV least (fast, -40
+C), each at least 50 (`lever_release_margin`, `lever_working_margin`); over 30 mismatch samples at tt
+100.0 and 109.0 mV (`lever_release_margin_mismatch`, `lever_working_margin_mismatch`).
+
 Outside CI, on commit e8279e1: every block's shortest bench and `tc` at nine corner crossings, and
 start-up from 1 ms and 10 ms supply ramps and with 3 sigma of error-amplifier offset, all met; the
 least headroom there is 90.7 mV (fs, 125 C, 1.7 V, passives low) and the least injector hold

@@ -356,3 +356,31 @@ them; "dev deck" means a short ngspice deck of one block at one corner, not comm
   stored value itself.
 - Fix: the weights apart from the measured values (`eistrim/model/numerics.py`, commit c86cf24);
   the test passes.
+
+## Lever: curvature left over its budget
+- Seen: `make lever` (doc/lever.md, the core alone at tt on the schematic): with the committed lever
+  (R_NL 2 x 36 um, R3 26 units, I3 7.8 uA) VTOP(T) at code 16 keeps 5.54 ppm/C after a straight-line
+  fit, 5.51 ppm/C box TC at its zero-slope code; the least of the fifteen variants is 4.92 ppm/C
+  (R3 20 units, zero-slope code 23). The plan "Eistrim architecture" (section "Principle (as built)",
+  curvature lever 2) budgets 4 ppm/C for the curvature residual; a trial outside the project had
+  found about 3 ppm/C near these values.
+- Cause: not vi. A dev deck of the same bench with vi replaced by an ideal copy of 2 VTOP / R3 (a
+  controlled source holding R3's top at VTOP and twice its current into E3) left 5.39 ppm/C with the
+  same residual, and vi holds X3 only 2.4 to 2.9 mV under VTOP from -40 to 125 C. What is left is a
+  parabola that the lever does not take out and a droop at the hot end (at code 16, -0.35 mV against
+  the line at 115 C, -0.75 mV at 125 C) that no R_NL or R3 of the table removes.
+- Fix: open. The lever's two numbers alone do not reach the budget; the core's other terms (the
+  res_generic_po share, R4 re-centred with R_NL found again) are not changed by this bench.
+
+## Lever bench: vi's release searched on its enable
+- Seen: the first runs of `lever_cliff` (`signoff sim ... --schematic`, before commit f3979bc): at tt
+  a regula falsi on EN - VDD/2 found no zero within 1 uV after 60 steps (its bracket 0.6 fV wide);
+  at fast, -40 C, the operating point at the interpolated crossing came only from ngspice's transient
+  fallback, which the bench refuses, after dynamic gmin, true gmin and source stepping failed.
+- Cause: EN is the output of vi's comparator and inverter. It steps from 0 to VDD within a fraction
+  of a microvolt of VTOP, and at its middle both stages sit at their switching point, where Newton
+  from scratch does not converge.
+- Fix: the release is bracketed by bisection on the VTOP source to 0.1 mV, no operating point runs at
+  the crossing itself (the VTOP node is read linear between the bracket's ends), and a cut that finds
+  no operating point is moved to 0.3 or 0.7 of the bracket before the run fails
+  (`eistrim/lever.py`, commit f3979bc).
