@@ -137,7 +137,7 @@ gain to VREF about twofold (it lowers the core's own gain), so the same offsets 
 ## Curvature lever
 
 VEB(T) carries -(eta - x) VT ln(T/T0), where x is the exponent of its collector current's
-temperature law. Q1 and Q2 run at the PTAT current of the core (x2 about 0.95 with R1's own law);
+temperature law. Q1 and Q2 run at the PTAT current of the core (x2 about 0.94 with R1's own law);
 a third unit pnp Q3, a dummy of the 5x5 array, runs at I3 = 2 VTOP / R3 from the block vi, a
 current that follows R3's sheet alone (x3 = -0.156). So VEB2 - VEB3 = VT [(x2 - x3) ln(T/T0) +
 ln(I2 / (8 I3))], and R_NL from Q2's emitter C to Q3's emitter E3 carries (VEB3 - VEB2) / R_eff into
@@ -162,8 +162,8 @@ sheets' spread bounds.
 The core's block bench of the model (`eistrim/model/core.py`) reads VEB2 - VEB3 at nodes C and E3 at
 each balance and fits the lever's weight with the PTAT term: beta 2.54 at tt (2.27 at slow, 2.88 at
 fast, where the resistors' sheet moves VT / I_Q3), x2 - x3 1.09 to 1.10, and the constant term
-VT ln(I2 / (8 I3)) = -48.6 mV at 27 C (`model` in the run of the README's results). About 2.8 uA
-flows from E3 into Q2 at 27 C, against 3.6 uA a branch.
+VT ln(I2 / (8 I3)) = -48.6 mV at 27 C (`model` in the run of the README's results). By the
+generator's equations about 2.8 uA flows from E3 into Q2 at 27 C, against 3.6 uA a branch.
 
 With the lever's current on and the core far below its working current, R_NL holds Q2's emitter up
 and the taps apart the wrong way: with vi forced on, INA - TB is negative below about 0.85 V of VTOP
