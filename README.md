@@ -78,7 +78,8 @@ benches of their own (`benches/vi_stab.sp`, `benches/vi_law.sp`) and the rows `v
 ## Results
 
 Figures from `signoff run` of each configuration, as run by `.ci/run` on a clean clone of commit
-f03fce1, the core with its curvature lever (`build/signoff/*/spec/values.csv` and `table.md`). The
+f03fce1, the core with its curvature lever (`build/signoff/*/spec/values.csv` and `table.md`); on a
+clean clone of commit 944afb1 (the same circuit and benches) `.ci/run` wrote the same values. The
 whole-circuit rows (`eistrim`) run with the PTAT core and the error amplifier extracted from their
 layouts and every other block as its schematic. "tt" is the typical corner (tt, 1.8 V, 27 C);
 "worst" is the worst of tt, slow (ss, 1.7 V, -40 C, high resistors and capacitors) and fast (ff,
@@ -223,7 +224,8 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
 `.ci/run` installs what these use and runs `make test` with an empty HOME. On a clean clone of
 commit f03fce1 it ran 22.4 minutes on this machine's 8 cores, with one other job of two cores on the
 machine (`make lever` in another checkout); exit 0, pytest 255 passed, `ea`, `eistrim` and
-`ptat_core` each SIGNOFF PASS. Before the curvature lever it ran 15.8 minutes alone (commit b348b10).
+`ptat_core` each SIGNOFF PASS. On a clean clone of commit 944afb1, with the same other job, it ran
+24.0 minutes, exit 0, pytest 256 passed, the same three SIGNOFF PASS. Before the curvature lever it ran 15.8 minutes alone (commit b348b10).
 Of the 82.4 run-minutes of the `eistrim` configuration's benches in the run of f03fce1, the 33
 `lever_cliff` runs take 28 %, the 6 `model` runs 28 %, the 66 `tc` runs 20 %, the 6 start-up
 transients 5 % and the 33 `startup_hold` runs 4 %; its planted faults take 609 s and those of
