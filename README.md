@@ -4,7 +4,8 @@ Eistrim is a buffered, curvature-corrected bandgap voltage reference on SKY130 (
 column ADCs of an automotive image sensor. It gives VREF = 0.8 V or 1.0 V (pin RNG) into an ADC
 reference load of 100 uA and 20 pF, from a 1.7 to 1.98 V supply, over -40 to 125 C, with a
 temperature coefficient of at most 30 ppm/C after one trim at 27 C (five static pins TRIM4..TRIM0,
-steps of 0.25 % of VREF, codes 0 and 31 at about -3.8 % and +3.8 %).
+steps of 0.25 % of VREF, codes 0 and 31 at about -3.9 % and +3.9 %); in simulation the TC is 6.5
+ppm/C at worst at the sign-off corners, with two curvature levers.
 
 The PTAT core and its error amplifier are drawn in Magic and every whole-circuit row runs on their
 extracted netlists; the other blocks are schematics. A real-number SystemVerilog model of VREF
@@ -54,7 +55,8 @@ beta = R4 / (ln 8 (R_NL + VT / I_Q3 + r_E2)), about 2.5. I2 / I3 is a ratio of r
 neither sheet moves the lever's law. With the core far below its working current the lever's current
 would hold Q2's emitter up and the taps apart the wrong way (a second resting state below about
 0.85 V of VTOP at -40 C), so vi releases its current only once Q1's emitter lies below VH, a tap of
-the range divider at 0.83 VTOP. The lever bench (`make lever`, `doc/lever.md`) chose R3 and R_NL.
+the range divider at 0.83 VTOP. R3 and R_NL were chosen in a first exploration of the core alone;
+the lever bench (`make lever`, `doc/lever.md`) gives the curvature left over R_NL and R3 around them.
 The trim moves the A-side sense tap along a graded string of res_high_po units, R1's own material,
 that hangs across one section of R4A, so the trim's range follows R1's sheet; the string's units
 come from the core's equations with the lever in them (`scripts/ptat_core.py`). The range divider's
