@@ -56,7 +56,9 @@ neither sheet moves the lever's law. With the core far below its working current
 would hold Q2's emitter up and the taps apart the wrong way (a second resting state below about
 0.85 V of VTOP at -40 C), so vi releases its current only once Q1's emitter lies below VH, a tap of
 the range divider at 0.83 VTOP. R3 and R_NL were chosen in a first exploration of the core alone;
-the lever bench (`make lever`, `doc/lever.md`) gives the curvature left over R_NL and R3 around them.
+the lever bench (`make lever`, `doc/lever.md`, run on commit 9c9addc with vi's first cut, a bare copy
+without its sense pin) gives the curvature left over R_NL and R3 around them: 5.54 ppm/C of VTOP for
+the values kept, none of fifteen variants under the plan's 4 ppm/C (`doc/failures.md`).
 The trim moves the A-side sense tap along a graded string of res_high_po units, R1's own material,
 that hangs across one section of R4A, so the trim's range follows R1's sheet; the string's units
 come from the core's equations with the lever in them (`scripts/ptat_core.py`). The range divider's

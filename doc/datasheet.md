@@ -154,7 +154,7 @@ sheets' spread bounds.
 |---|---|---|
 | R3 | 26 units of R1's size, 280 kohm, held at VTOP by vi | I3 = 2 VTOP / R3 about 7.8 uA at tt: with I3 near 1 uA, VT / I_Q3 alone would be ~30 kohm and beta would collapse (design review P5-1) |
 | vi's copy | MP1 into R3, MP2A and MP2B into E3, each on four R1 units of degeneration | the copy follows resistors, not thresholds: x3 spreads by 0.0034 over 30 samples |
-| R_NL | 2 units of W 1.41, L 36 um, 17.1 kohm | chosen with R4 and I3 in a first exploration of the core alone (an ideal loop and an ideal copy of the current, not kept), about 3 ppm/C of curvature there; the lever bench (`doc/lever.md`) gives every variant's figure on the built vi |
+| R_NL | 2 units of W 1.41, L 36 um, 17.1 kohm | chosen with R4 and I3 in a first exploration of the core alone (an ideal loop and an ideal copy of the current, not kept), about 3 ppm/C of curvature there; the lever bench (`doc/lever.md`, commit 9c9addc, vi's first cut) gives every variant's figure: 5.54 ppm/C there for these values, 4.92 at best (R3 20 units, which moves the middle code to 23) |
 | R4 | 109.2 kohm a branch (97.3 before), f = 0.20 | re-centred for the new V_t so that the middle code lands on it at tt; the share f fell from 0.23 as R4's high_po part grew |
 | V_t | 1.1145 V (1.2176 before) | the lever's slope at T0 lowers the VTOP of zero slope; the range divider's taps (117 units, 84 and 105) follow it |
 | vi's release | once Q1's emitter A lies below VH = 0.83 VTOP | see below |
