@@ -530,7 +530,7 @@ every other block as its schematic). A part not built yet stands on ``signoff/pe
      - The start-up's pull-up (pfet_01v8 0.42/20 um) sits outside its model's checked range at slow.
      - minor
      - Not built in step 5 (the start-up is unchanged; vi's release uses no such device).
-     - Open. Checked once by hand-run decks without ``ng_nomodcheck`` (commit fe5affa): the
+     - Open. Checked once with the decks run outside signoff without ``ng_nomodcheck`` (commit fe5affa): the
        ``psrr`` deck of ``crossings/crossings.toml`` at tt, slow, fast and the nine crossings, RNG 1,
        stops on this device's check at slow, ss_cold_high and ss_cold_low_rc_low and passes the
        model check at the other nine; the ``vi_stab`` deck (core, vi, bias, divider and switches, no
