@@ -2,7 +2,7 @@
 
 Eistrim is a buffered, curvature-corrected bandgap voltage reference for SKY130 (sky130A), made for
 the column ADCs of an image sensor. It gives 0.8 V or 1.0 V at pin VREF, set by pin RNG, into an ADC
-reference load of up to 100 uA and 20 pF. It runs from a 1.7 to 1.98 V supply over -40 to 125 C,
+reference load of 0 to 100 uA with 20 pF. It runs from a 1.7 to 1.98 V supply over -40 to 125 C,
 and after one trim at 27 C its temperature coefficient is at most 30 ppm/C over that range (6.5
 ppm/C at worst in simulation at the sign-off corners). Five static pins hold the trim code found at
 test.
@@ -44,10 +44,11 @@ The benches drive them through 1 kohm.
 | Supply VDD | 1.7 | 1.98 | V |
 | Temperature | -40 | 125 | C |
 | Load current at VREF (sourced) | 0 | 100 | uA |
-| Load capacitance at VREF | | 20 | pF |
+| Load capacitance at VREF | 20 | 20 | pF |
 
-The follower's stability is shown with 20 pF at VREF at 0 and 100 uA. No other load capacitance
-has been run.
+The follower's stability is shown with 20 pF at VREF at 0 and 100 uA. With a light load (no
+capacitor, or 1 pF) the follower oscillates, so the 20 pF must stay on VREF whenever the part is
+powered.
 
 ## Summary of figures
 
