@@ -229,7 +229,10 @@ Pass the tests (builds everything, runs pytest, then `signoff run` whole on each
 commit f03fce1 it ran 22.4 minutes on this machine's 8 cores, with one other job of two cores on the
 machine (`make lever` in another checkout); exit 0, pytest 255 passed, `ea`, `eistrim` and
 `ptat_core` each SIGNOFF PASS. On a clean clone of commit 944afb1, with the same other job, it ran
-24.0 minutes, exit 0, pytest 256 passed, the same three SIGNOFF PASS. Before the curvature lever it ran 15.8 minutes alone (commit b348b10).
+24.0 minutes, exit 0, pytest 256 passed, the same three SIGNOFF PASS. On a clean clone of
+commit 1c48b47 (the same circuit; the datasheet's load capacitance stated as 20 pF), with no other
+job of this checkout's session beside it, it ran 20.9 minutes, exit 0, pytest 256 passed, the same
+three SIGNOFF PASS. Before the curvature lever it ran 15.8 minutes alone (commit b348b10).
 Of the 82.4 run-minutes of the `eistrim` configuration's benches in the run of f03fce1, the 33
 `lever_cliff` runs take 28 %, the 6 `model` runs 28 %, the 66 `tc` runs 20 %, the 6 start-up
 transients 5 % and the 33 `startup_hold` runs 4 %; its planted faults take 609 s and those of
